@@ -1,0 +1,114 @@
+import math
+import os
+import re
+
+import numpy as np
+
+from measure import MeasureError, main, run_folder, waveform
+
+TERMINAL = re.compile(r"^(?P<stack>.*\D)(?P<index>[1-9]\d*)_(?P<terminal>[dgsb])$")
+
+
+def last_cycles(path, time, freq, cycles):
+    stop = time[-1]
+    start = stop - cycles / freq
+    if start < time[0]:
+        raise MeasureError(f"{path} is shorter than {cycles} cycles of {freq:.6g} Hz")
+    return start, stop
+
+
+def gain(path, record, freq, start, stop):
+    source, output = (
+        waveform.tone_amplitudes(record["time"], record[name], freq, start, stop)[0]
+        for name in ("src", "out"))
+    if not source > 0:
+        raise MeasureError(f"{path}: src holds no tone at {freq:.6g} Hz")
+    if not output > 0:
+        raise MeasureError(f"{path}: out holds no tone at {freq:.6g} Hz")
+    return output / source
+
+
+def find_stacks(path, names):
+    found = {}
+    for name in names:
+        match = TERMINAL.match(name)
+        if match:
+            devices = found.setdefault(match["stack"], {})
+            devices.setdefault(int(match["index"]), set()).add(match["terminal"])
+
+    for stack, devices in found.items():
+        count = len(devices)
+        if sorted(devices) != list(range(1, count + 1)):
+            raise MeasureError(
+                f"{path}: stack {stack} has devices {sorted(devices)}, not 1 to {count}")
+        for index, terminals in devices.items():
+            for terminal in "dgsb":
+                if terminal not in terminals:
+                    raise MeasureError(f"{path} has no column {stack}{index}_{terminal}")
+    return {stack: len(devices) for stack, devices in sorted(found.items())}
+
+
+def stack_figures(path, record, stack, count, window):
+    def node(index, terminal):
+        return record[f"{stack}{index}_{terminal}"][window]
+
+    swing = np.abs(node(count, "d") - node(1, "s")).max()
+    if not swing > 0:
+        raise MeasureError(f"{path}: stack {stack} sees no swing")
+
+    figures = {}
+    shares = []
+    for index in range(1, count + 1):
+        device = f"{stack}{index}"
+        drain, gate, source, body = (node(index, terminal) for terminal in "dgsb")
+        figures[f"{device}_vgs_peak"] = (gate - source).max()
+        figures[f"{device}_vgd_peak"] = (gate - drain).max()
+        figures[f"{device}_vbs_peak"] = (body - source).max()
+        figures[f"{device}_vbd_peak"] = (body - drain).max()
+        share = np.abs(drain - source).max() / swing
+        figures[f"{device}_share"] = share
+        shares.append(share)
+    figures[f"{stack}_worst_share"] = max(shares)
+    return figures
+
+
+def measure(small_path, large_path, freq, cycles):
+    if cycles < 1:
+        raise MeasureError(f"cycles must be at least 1, not {cycles}")
+    small = waveform.read(small_path, ("src", "out"))
+    large = waveform.read(large_path, ("src", "out"))
+
+    # gains over the last whole cycles
+    gain_small = gain(small_path, small, freq,
+                      *last_cycles(small_path, small["time"], freq, cycles))
+    start, stop = last_cycles(large_path, large["time"], freq, cycles)
+    gain_large = gain(large_path, large, freq, start, stop)
+    figures = {
+        "compression_db": 20 * math.log10(gain_small / gain_large),
+        "gain_small_db": 20 * math.log10(2 * gain_small),
+        "gain_large_db": 20 * math.log10(2 * gain_large),
+    }
+
+    # stacked devices over the same window
+    window = (large["time"] >= start) & (large["time"] <= stop)
+    for stack, count in find_stacks(large_path, large).items():
+        figures.update(stack_figures(large_path, large, stack, count, window))
+    return figures
+
+
+def parse(parser):
+    parser.add_argument("--small", default="small.dat")
+    parser.add_argument("--large", default="large.dat")
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--cycles", type=int, required=True)
+    return parser
+
+
+def run(args):
+    folder = run_folder(args.dir)
+    return measure(os.path.join(folder, args.small), os.path.join(folder, args.large),
+                   args.freq, args.cycles)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main("measure.compression", parse, run))

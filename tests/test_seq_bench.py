@@ -1,0 +1,44 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "seq" / "seq_tb.sv"
+RTL = ROOT / "rtl" / "seq.sv"
+SUMMARY = re.compile(r"^seq_tb: (\d+) checks, (\d+) failures$", re.M)
+
+
+def run_bench(rtl, workdir, dwell=2):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found")
+    image = Path(workdir) / f"seq_tb_{dwell}.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-P", f"seq_tb.DWELL={dwell}",
+         "-s", "seq_tb", "-o", str(image), str(BENCH), str(rtl)],
+        capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    summary = SUMMARY.findall(run.stdout)
+    assert run.returncode == 0 and len(summary) == 1, run.stdout[-2000:] + run.stderr
+    checks, failures = (int(value) for value in summary[0])
+    return checks, failures, run.stdout
+
+
+@pytest.mark.parametrize("dwell", [2, 3])
+def test_bench_passes(tmp_path, dwell):
+    checks, failures, output = run_bench(RTL, tmp_path, dwell)
+    reported = [line for line in output.splitlines() if line.startswith("FAIL")]
+    assert failures == 0 and not reported, "\n".join(reported[:20])
+    assert checks > 4000
+
+
+def test_zero_dwell_is_refused(tmp_path):
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-P", "seq.DWELL=0", "-s", "seq", "-o", str(tmp_path / "seq.vvp"), str(RTL)],
+        capture_output=True, text=True)
+    assert compiled.returncode != 0
+    assert "DWELL must be at least one clock" in compiled.stdout + compiled.stderr
