@@ -8,9 +8,13 @@ LIBERTY = $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
+CONFIG = signoff/gleam_antenna.toml
+BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: seq clean-seq
+.PHONY: venv seq test typical signoff pa-driving clean-seq
+
+all: seq
 
 seq: $(SEQ_BUILD)/seq.spice
 
@@ -24,3 +28,24 @@ $(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq_synth.v scripts/seq_spice.py $(KIT_SPIC
 
 clean-seq:
 	rm -rf $(SEQ_BUILD)
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	/usr/bin/python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: venv seq
+	$(PYTHON) -m pytest -q tests
+
+# every bench at the typical corner, with its table in build/signoff
+typical: venv seq
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: venv seq
+	signoff run $(CONFIG)
+
+# a transmitter still driving 12 dBm through the turn to receive, once at each corner
+pa-driving: venv seq
+	signoff sim records/pa_driving.toml pa_driving

@@ -58,6 +58,7 @@ def stack_figures(path, record, stack, count, window):
 
     figures = {}
     shares = []
+    forward = []
     for index in range(1, count + 1):
         device = f"{stack}{index}"
         drain, gate, source, body = (node(index, terminal) for terminal in "dgsb")
@@ -68,7 +69,9 @@ def stack_figures(path, record, stack, count, window):
         share = np.abs(drain - source).max() / swing
         figures[f"{device}_share"] = share
         shares.append(share)
+        forward.append(max(figures[f"{device}_vbs_peak"], figures[f"{device}_vbd_peak"]))
     figures[f"{stack}_worst_share"] = max(shares)
+    figures[f"{stack}_worst_body_forward_v"] = max(forward)
     return figures
 
 

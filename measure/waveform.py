@@ -47,9 +47,12 @@ def read(path, columns=()):
         number = int(np.argmin(finite)) + 2
         raise MeasureError(f"{path} line {number}: value is not finite")
     steps = np.diff(data[:, 0])
-    if (steps <= 0).any():
-        number = int(np.argmax(steps <= 0)) + 3
-        raise MeasureError(f"{path} line {number}: time does not increase")
+    if (steps < 0).any():
+        number = int(np.argmax(steps < 0)) + 3
+        raise MeasureError(f"{path} line {number}: time goes backwards")
+
+    # ngspice can print several points of a breakpoint with one rounded time, so keep the last
+    data = data[np.append(steps > 0, True)]
 
     record = {name: data[:, index].copy() for index, name in enumerate(names)}
     missing = [name for name in columns if name not in record]

@@ -103,6 +103,9 @@ def test_device_peaks_and_shares(tmp_path):
             assert result[f"{device}_share"] == pytest.approx(share, rel=1e-6)
     assert result["txsh_worst_share"] == pytest.approx(0.45, rel=1e-6)
     assert result["rxser_worst_share"] == pytest.approx(0.40, rel=1e-6)
+    for stack, shares in SHARES.items():
+        worst = max(0.8 * share * negative - 0.05 for share in shares)
+        assert result[f"{stack}_worst_body_forward_v"] == pytest.approx(worst, rel=1e-6)
 
 
 def test_no_stack_columns(tmp_path):
@@ -169,7 +172,7 @@ def test_cli(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names[:3] == ["compression_db", "gain_small_db", "gain_large_db"]
-    assert "rxser3_vbd_peak" in names and names[-1] == "txsh_worst_share"
+    assert "rxser3_vbd_peak" in names and names[-1] == "txsh_worst_body_forward_v"
 
 
 @pytest.mark.parametrize("fault", ["missing file", "garbled line", "missing column"])

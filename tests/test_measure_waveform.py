@@ -40,7 +40,6 @@ def broken_copies():
         "long row": "\n".join([header] + rows[:5] + [rows[5] + " 1.0e+00"] + rows[6:]),
         "blank line": "\n".join([header] + rows[:5] + [""] + rows[5:]),
         "time backwards": "\n".join([header] + swapped),
-        "time repeated": "\n".join([header] + rows[:5] + [rows[4]] + rows[5:]),
         "nan": "\n".join([header] + rows[:5] + [rows[5].split()[0] + " nan 0.0"] + rows[6:]),
         "repeated name": "\n".join([" time src src"] + rows),
     }
@@ -52,6 +51,14 @@ def test_broken_file_fails(tmp_path, case):
     path.write_text(broken_copies()[case])
     with pytest.raises(MeasureError):
         waveform.read(path)
+
+
+def test_repeated_time_keeps_last_point(tmp_path):
+    path = tmp_path / "repeated.dat"
+    waveform.write(path, {"time": np.array([0.0, 1e-9, 1e-9, 2e-9]), "yy": np.array([0.0, 1.0, 3.0, 4.0])})
+    record = waveform.read(path, ("yy",))
+    assert list(record["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(record["yy"]) == [0.0, 3.0, 4.0]
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,0 +1,64 @@
+gleam_antenna function: reset, transmit, receive, transmit with the sequencer acting
+* whole circuit; a 2.45 GHz tone at tx and a 2.40 GHz tone at ant, both
+* -10 dBm available, run all the time so each phase shows where each goes.
+* the run starts with both series state bits set and reset released, is reset,
+* is released with tx_en high, and sees a second mode edge inside a dwell
+
+.include $ROOT/cells/switch_core.spice
+.include $ROOT/cells/gleam_antenna.spice
+.include $ROOT/build/seq/seq.spice
+
+.param vtone={2*sqrt(2*50*1e-3*pwr(10,-1))}
+
+vvdd vdd 0 {vdd}
+
+* digital inputs through 100 ohm, 200 ps edges; clock edges at 5 ns + k * 31.25 ns
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 15.425n 31.25n)
+vrst rst_src 0 pwl(0 {vdd} 30n {vdd} 30.2n 0 50n 0 50.2n {vdd})
+vmode mode_src 0 pwl(0 {vdd} 349.85n {vdd} 350.05n 0 693.6n 0 693.8n {vdd}
++ 724.85n {vdd} 725.05n 0 1006.1n 0 1006.3n {vdd})
+rclk clk_src clk 100
+rrst rst_src rst_n 100
+rmode mode_src tx_en 100
+
+xtop ant tx rx tx_en clk rst_n vdd 0 gleam_antenna
+
+* both series state bits set before the first reset
+.ic v(xtop.xseq.state_0)={vdd} v(xtop.xseq.state_1)={vdd}
+
+* ports
+vtx tx_src 0 dc 0 sin(0 {vtone} 2.45e9)
+rtx tx_src tx 50
+vant ant_src 0 dc 0 sin(0 {vtone} 2.40e9)
+rant ant_src ant 50
+rrx rx 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=15
+save tx_en rst_n clk ant rx xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
++ xtop.xcore.xtxser.g1 xtop.xcore.xrxser.g3
+tran 5p 1300n 0 20p
+
+let ctl_txser = v(xtop.ctl_txser)
+let ctl_txsh = v(xtop.ctl_txsh)
+let ctl_rxser = v(xtop.ctl_rxser)
+let ctl_rxsh = v(xtop.ctl_rxsh)
+let g_txser = v(xtop.xcore.xtxser.g1)
+let g_rxser = v(xtop.xcore.xrxser.g3)
+wrdata function.dat tx_en rst_n clk ctl_txser ctl_txsh ctl_rxser ctl_rxsh g_txser g_rxser ant rx
+
+* expected state, windows clear of the gate transients
+echo "8 30 isolate" > phases.txt
+echo "70 155 isolate" >> phases.txt
+echo "200 340 tx" >> phases.txt
+echo "462 502 isolate" >> phases.txt
+echo "545 690 rx" >> phases.txt
+echo "805 845 isolate" >> phases.txt
+echo "890 1000 rx" >> phases.txt
+echo "1112 1157 isolate" >> phases.txt
+echo "1200 1300 tx" >> phases.txt
+.endc
+.end

@@ -1,0 +1,37 @@
+gleam_antenna tx_sparams: three-port s-parameters in transmit, 2.40 to 2.50 GHz
+* core and drivers, the sequencer outputs held by sources through 1k;
+* ports 1 ant, 2 tx, 3 rx, each 50 ohm
+
+.include $ROOT/cells/switch_core.spice
+
+vvdd vdd 0 {vdd}
+
+* transmit state on the driver inputs
+vtxser on_txser_src 0 {vdd}
+vtxsh on_txsh_src 0 0
+vrxser on_rxser_src 0 0
+vrxsh on_rxsh_src 0 {vdd}
+rtxser on_txser_src on_txser 1k
+rtxsh on_txsh_src on_txsh 1k
+rrxser on_rxser_src on_rxser 1k
+rrxsh on_rxsh_src on_rxsh 1k
+
+xdtxser on_txser ctl_txser vdd 0 ctrl_driver
+xdtxsh on_txsh ctl_txsh vdd 0 ctrl_driver
+xdrxser on_rxser ctl_rxser vdd 0 ctrl_driver
+xdrxsh on_rxsh ctl_rxsh vdd 0 ctrl_driver
+
+xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core
+
+* ports
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 1 portnum 2 z0 50
+vrx rx 0 dc 0 ac 1 portnum 3 z0 50
+
+.control
+set num_threads=1
+sp lin 11 2.40e9 2.50e9
+set ts_file = tx.s3p
+source $ROOT/benches/touchstone.ctl
+.endc
+.end
