@@ -23,8 +23,10 @@ rmode mode_src tx_en 100
 
 xtop ant tx rx tx_en clk rst_n vdd 0 gleam_antenna
 
-* both series state bits set before the first reset
+* both series state bits set before the first reset; the slave latch node of each
+* flop is set too, or the flop can come up holding the other value
 .ic v(xtop.xseq.state_0)={vdd} v(xtop.xseq.state_1)={vdd}
+.ic v(xtop.xseq.xreg_state_0.a_1283_21#)=0 v(xtop.xseq.xreg_state_1.a_1283_21#)=0
 
 * ports
 vtx tx_src 0 dc 0 sin(0 {vtone} 2.45e9)

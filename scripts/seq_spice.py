@@ -249,7 +249,11 @@ def build_deck(netlist_path, kit_path, liberty_path):
     lines = []
     taken = set()
     for cell, instance, pins in instances:
-        label = "X" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
+        # flops are named after their output, so benches can set a register by .ic
+        if "CLK" in pins and pins.get("Q") is not None:
+            label = "Xreg_" + name_of(pins["Q"])
+        else:
+            label = "X" + re.sub(r"[^A-Za-z0-9_]", "_", instance)
         if label.lower() in taken:
             raise NetlistError(f"instance {instance} maps onto {label}, which is taken")
         taken.add(label.lower())

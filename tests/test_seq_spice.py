@@ -68,11 +68,14 @@ def test_pins_follow_kit_order(built):
     headers = kit_headers()
     lines = {line.split()[0]: line.split()[1:] for line in deck[2:-1]}
     for cell, instance, body in INSTANCE.findall(netlist):
-        nodes = lines["X" + instance.lstrip("\\")]
+        connections = {pin: re.sub(r"\[(\d+)\]", r"_\1", net) for pin, net in PIN.findall(body)}
+        if "CLK" in connections:
+            nodes = lines["Xreg_" + connections["Q"]]
+        else:
+            nodes = lines["X" + instance.lstrip("\\")]
         assert nodes[-1] == cell
         pins = headers[cell]
         assert len(nodes) - 1 == len(pins)
-        connections = {pin: re.sub(r"\[(\d+)\]", r"_\1", net) for pin, net in PIN.findall(body)}
         for pin, node in zip(pins, nodes):
             assert node == SUPPLY.get(pin, connections.get(pin)), f"{instance} {pin}"
 
@@ -90,10 +93,10 @@ def test_names_and_aliases(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "seq: 7 cells"
     lines = {line.split()[0]: line.split()[1:] for line in output.read_text().splitlines()[2:-1]}
-    assert lines["Xdut_state_reg_0_"] == ["clk", "tie_low", "rst_n", "vss", "vss", "vdd", "vdd", "rx_series_on",
+    assert lines["Xreg_rx_series_on"] == ["clk", "tie_low", "rst_n", "vss", "vss", "vdd", "vdd", "rx_series_on",
                                          "sky130_fd_sc_hd__dfrtp_1"]
     assert lines["Xtx_decode"][:2] == ["rx_series_on", "dut_state_1"]
-    assert lines["Xdut_state_reg_1_"][1] == "sync_first_0_"
+    assert lines["Xreg_dut_state_1"][1] == "sync_first_0_"
     assert lines["Xtie"] == ["vss", "vss", "vdd", "vdd", "Xtie_HI_open", "tie_low", "sky130_fd_sc_hd__conb_1"]
 
 

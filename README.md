@@ -1,0 +1,74 @@
+# gleam-antenna
+
+gleam-antenna is a single-pole double-throw transmit/receive switch for the 2.4 GHz radio of a wireless microcontroller on SKY130. One antenna pin serves both the power amplifier and the LNA. The switch is series-shunt with resistive body floating: every switch device is an `nfet_01v8` in deep n-well, with its own `res_high_po` gate and body resistors, and the two arms that are off in transmit are stacks of three devices, so that 12 dBm of transmit input passes with less than 1 dB of compression although the off gates sit at 0 V. Inverter-chain drivers turn the arms over, and a break-before-make sequencer in SystemVerilog, clocked at 32 MHz, passes through an isolate state on every mode change so that the two series arms are never on together.
+
+```
+                 ctl_txser            ctl_rxser
+                     |                    |
+   tx o----+----[ tx_series ]----+----[ rx_series x3 ]----+----o rx
+           |                     |                         |
+     [ tx_shunt x3 ]            ant                  [ rx_shunt ]
+           |                                               |
+          vss     ctl_txsh                     ctl_rxsh   vss
+
+   tx_en --> seq (32 MHz, rst_n) --> 4 x ctrl_driver --> ctl_*
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `ant` | inout | antenna, 0 V DC |
+| `tx` | input | from the power amplifier, 0 V DC |
+| `rx` | output | to the LNA, 0 V DC |
+| `tx_en` | input | mode, high selects transmit, asynchronous to `clk` |
+| `clk` | input | 32 MHz sequencer clock |
+| `rst_n` | input | asynchronous reset, low holds the switch in isolate |
+| `vdd` | supply | 1.62 to 1.98 V, also biases the deep n-wells |
+| `vss` | ground | RF and digital ground |
+
+| state | `tx_series` | `tx_shunt` | `rx_series` | `rx_shunt` |
+|---|---|---|---|---|
+| isolate (reset, and every mode change) | off | on | off | on |
+| transmit | on | off | off | on |
+| receive | off | on | on | off |
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), from the run `signoff run signoff/gleam_antenna.toml` recorded in `doc/records.md`, as the worst over the corners tt, ss_hot, ss_cold and ff_hot. The binding rows are at 2.45 GHz.
+
+RESULTS_TABLE
+
+The rows not yet built (the model, the sequencer's own bench and flow, the layout) and every unmet figure are listed in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+## Use
+
+The machine needs ngspice, Yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
+
+The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
+
+    make typical
+
+The tests (measurement code, sequencer bench and proofs) run with:
+
+    make test
+
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone, and `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| `cells/` | the blocks as hand-written SPICE, one a file |
+| `rtl/` | the sequencer |
+| `benches/` | ngspice testbenches |
+| `measure/` | measurement scripts that the benches' post steps run |
+| `scripts/` | the sequencer's synthesis script and its SPICE writer |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `records/` | configuration of recorded runs outside CI |
+| `tests/` | tests, their cases and the planted faults |
+| `doc/` | design notes, review, records and design failures |
