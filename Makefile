@@ -12,7 +12,7 @@ CONFIG = signoff/gleam_antenna.toml
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq test typical signoff pa-driving clean-seq
+.PHONY: venv seq test typical signoff pa-driving crossings clean-seq
 
 all: seq
 
@@ -49,3 +49,9 @@ signoff: venv seq
 # a transmitter still driving 12 dBm through the turn to receive, once at each corner
 pa-driving: venv seq
 	signoff sim records/pa_driving.toml pa_driving
+
+# each block's shortest benches at the crossings of the supply and temperature ranges;
+# function is the shortest transistor-level run of the sequencer
+crossings: venv seq
+	for bench in tx_sparams rx_sparams compression idle function; do \
+		signoff sim records/crossings.toml $$bench || exit 1; done

@@ -32,12 +32,14 @@ this tree, or says that it is not built yet.
        nodes, so the top device takes about half of the swing.
      - high
      - Kit MIM capacitors across the top and middle device of each stack, and
-       drain-source resistors that hold the inner nodes at 0 V DC. The worst
-       share is 0.36 in ``tx_shunt`` and 0.44 in ``rx_series`` at ff_hot
-       (see ``doc/design_notes.md``), so the 0.38 target of the plan is not
-       reached in ``rx_series``. Compression stays below 0.01 dB.
-     - ``compression`` prints the shares. The crossings outside CI have not
-       been run yet.
+       drain-source resistors that hold the inner nodes at 0 V DC. In the
+       recorded full run (``doc/records.md``) the worst share is 0.37 to 0.38
+       in ``tx_shunt`` and 0.38 to 0.40 in ``rx_series`` over the four
+       corners, and 0.42 and 0.43 with low resistors against ss devices, so
+       the 0.38 target of the plan is not reached everywhere. Compression
+       stays below 0.03 dB.
+     - ``compression`` prints the shares at every corner; ``make crossings``
+       ran it at the crossings of the ranges (``doc/records.md``).
    * - R3
      - Power-up before ``rst_n``: a re-encoded state machine held 3'b110 and
        turned both series enables on.

@@ -54,10 +54,10 @@ def turnaround(runs, out, label, corner):
         time, amplitude = envelope(os.path.join(runs, "turnaround", corner, name + ".dat"), "out")
         gain = 20 * np.log10(np.maximum(2 * amplitude / 0.2, 1e-6))
         axis.plot(time * 1e9, gain, label=title)
-    axis.axvline(287.35, color="grey", linewidth=0.5)
+    axis.axvline(286.45, color="grey", linewidth=0.5)
     axis.set(xlabel="time (ns)", ylabel="gain per RF cycle (dB)", ylim=(-60, 2))
     axis.legend(fontsize=7)
-    figure.suptitle(f"schematic, {label}, {corner}, mode edge at 287 ns", fontsize=8)
+    figure.suptitle(f"schematic, {label}, {corner}, mode edge at 286.45 ns", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -25,11 +25,7 @@ DISPROVED = "SAT proof finished - model found: FAIL!"
 
 
 @pytest.fixture(scope="module")
-def netlist():
-    if shutil.which("make") is None:
-        pytest.fail("make not found")
-    result = subprocess.run(["make", "seq"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+def netlist(seq_build):
     return NETLIST
 
 

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,11 +22,7 @@ PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 
 
 @pytest.fixture(scope="module")
-def built():
-    if shutil.which("make") is None:
-        pytest.fail("make not found")
-    result = subprocess.run(["make", "seq"], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+def built(seq_build):
     return NETLIST.read_text(), DECK.read_text().splitlines()
 
 
@@ -100,18 +95,30 @@ def test_names_and_aliases(tmp_path):
     assert lines["Xtie"] == ["vss", "vss", "vdd", "vdd", "Xtie_HI_open", "tie_low", "sky130_fd_sc_hd__conb_1"]
 
 
-@pytest.mark.parametrize("case, reason", [
-    ("seq_spice_constant.v", "constant 1'b0"),
-    ("seq_spice_nokit.v", "nokit_fd_sc_hd__inv_1"),
-    ("seq_spice_open_input.v", "input A of sky130_fd_sc_hd__inv_1"),
-    ("seq_spice_ports.v", "ports are rst_n clk"),
-    ("absent.v", "No such file"),
+# each bad netlist is the good case with one edit
+@pytest.mark.parametrize("old, new, reason", [
+    (".D(tie_low)", ".D(1'b0)", "constant 1'b0"),
+    ("sky130_fd_sc_hd__inv_1 tx_invert", "nokit_fd_sc_hd__inv_1 tx_invert", "nokit_fd_sc_hd__inv_1"),
+    ("    .A(tx_series_on),\n", "", "input A of sky130_fd_sc_hd__inv_1"),
+    ("module seq(clk, rst_n,", "module seq(rst_n, clk,", "ports are rst_n clk"),
 ])
-def test_bad_netlist_fails(tmp_path, case, reason):
+def test_bad_netlist_fails(tmp_path, old, new, reason):
+    good = (CASES / "seq_spice_names.v").read_text()
+    assert good.count(old) == 1
+    bad = tmp_path / "bad.v"
+    bad.write_text(good.replace(old, new))
     output = tmp_path / "bad.spice"
-    result = generate(CASES / case, output)
+    result = generate(bad, output)
     assert result.returncode != 0
     assert len(result.stderr.splitlines()) == 1 and reason in result.stderr, result.stderr
+    assert not output.exists()
+
+
+def test_absent_netlist_fails(tmp_path):
+    output = tmp_path / "absent.spice"
+    result = generate(tmp_path / "absent.v", output)
+    assert result.returncode != 0
+    assert len(result.stderr.splitlines()) == 1 and "No such file" in result.stderr, result.stderr
     assert not output.exists()
 
 

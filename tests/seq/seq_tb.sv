@@ -143,6 +143,14 @@ module seq_tb;
     #(delay);
   endtask
 
+  // count edges of tx_en, each 1 ns after a clock edge
+  task automatic flip_each_clock(int count);
+    repeat (count) begin
+      after_edge(1);
+      tx_en = ~tx_en;
+    end
+  endtask
+
   task automatic expect_steady(string label, mode_t mode, int count);
     for (int edge_number = 1; edge_number <= count; edge_number++) begin
       @(posedge clk);
@@ -223,28 +231,15 @@ module seq_tb;
     expect_turn("late edge", RECEIVE, 3, TRANSMIT);
 
     // second edge inside the dwell, back to the old mode
-    after_edge(1);
-    tx_en = 1'b0;
-    after_edge(1);
-    tx_en = 1'b1;
+    flip_each_clock(2);
     expect_turn("return inside dwell", TRANSMIT, 2, TRANSMIT);
     expect_steady("return inside dwell", TRANSMIT, 6);
 
     // three edges, one sequence
-    after_edge(1);
-    tx_en = 1'b0;
-    after_edge(1);
-    tx_en = 1'b1;
-    after_edge(1);
-    tx_en = 1'b0;
+    flip_each_clock(3);
     expect_turn("three edges", TRANSMIT, 1, RECEIVE);
     expect_steady("three edges", RECEIVE, 6);
-    after_edge(1);
-    tx_en = 1'b1;
-    after_edge(1);
-    tx_en = 1'b0;
-    after_edge(1);
-    tx_en = 1'b1;
+    flip_each_clock(3);
     expect_turn("three edges", RECEIVE, 1, TRANSMIT);
     expect_steady("three edges", TRANSMIT, 6);
 

@@ -1,0 +1,19 @@
+"""Fixtures shared by the sequencer tests."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def seq_build():
+    """Synthesises the sequencer and writes its SPICE deck once; returns build/seq."""
+    if shutil.which("make") is None:
+        pytest.fail("make not found")
+    result = subprocess.run(["make", "seq"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ROOT / "build" / "seq"

@@ -35,9 +35,22 @@ gleam-antenna is a single-pole double-throw transmit/receive switch for the 2.4 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run `signoff run signoff/gleam_antenna.toml` recorded in `doc/records.md`, as the worst over the corners tt, ss_hot, ss_cold and ff_hot. The binding rows are at 2.45 GHz.
+Every figure below comes from the schematic (no block is drawn yet), from the full run `signoff run signoff/gleam_antenna.toml` of 2026-12-23 recorded in `doc/records.md`, as the worst over the corners tt, ss_hot, ss_cold and ff_hot. The binding rows are at 2.45 GHz.
 
-RESULTS_TABLE
+| row | figure | worst over the corners | limit |
+|---|---|---|---|
+| `tx_il` | insertion loss tx to ant in transmit | 0.696 dB at ss_hot | at most 1.5 dB |
+| `rx_il` | insertion loss ant to rx in receive | 1.045 dB at ss_hot | at most 1.8 dB |
+| `isolation` | ant to rx in transmit | 47.0 dB at ss_hot | at least 25 dB (stretch 30 dB) |
+| `compression` | gain drop at 12 dBm available, tx to ant | 0.021 dB at ss_hot | at most 1 dB |
+| `compression_mismatch` | the same over 10 mismatch samples at tt | 0.010 dB | at most 1 dB |
+| `turnaround_to_tx` | mode edge to within 0.1 dB of final gain | 171.0 ns at ss_hot | at most 250 ns |
+| `turnaround_to_rx` | the same toward receive | 175.9 ns at ss_hot | at most 250 ns |
+| `idle_current` | supply current, clock stopped, at tt | 0.0034 uA (receive) | at most 1 uA |
+| `function_tt`, `function` | misrouted phases and series-arm overlaps | 0 at every corner | 0 |
+| `body_follow_txsh` (project row) | forward body bias in the off `tx_shunt` stack | 0.479 V at ss_hot | at most 0.5 V |
+| `body_follow_rxser` (project row) | forward body bias in the off `rx_series` stack | 0.407 V at ss_cold | at most 0.5 V |
+| `body_follow_txser` (project rows) | body of the on `tx_series` device against its channel | +0.178 V, -0.200 V | within 0.5 V |
 
 The rows not yet built (the model, the sequencer's own bench and flow, the layout) and every unmet figure are listed in `signoff/pending`, which CI prints.
 

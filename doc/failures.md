@@ -25,3 +25,15 @@ A `tx_shunt` device with its body tied to `vss` raised the compression at tt onl
 ## Pulse source altered with unit suffixes
 
 The second run of `turnaround` changed its mode source with `alter @vmode[pulse] = [...]` written with suffixes (`286.35n`), which ngspice does not read inside a vector. The values are now written in exponent form.
+
+## Time step too small at clock edges
+
+The first `turnaround` and `function` runs of the whole circuit stopped with "timestep too small" near clock edges, at several corners. The sequencer's flip-flops are the kit's transistor netlists without wiring capacitance, so their internal nodes carry only the devices' own charge, and at a fast edge the step control shrank the step without end. The configuration's `[spice]` options now set `cshunt=1e-16`, which puts 0.1 fF from every node to ground, well below the roughly 1 fF of the smallest gate that any node drives. With it every corner ran to its end.
+
+## Power-up state of the register
+
+With `.ic` set on the state outputs alone, the master and slave nodes of a flip-flop could start opposite to the output at the slow corners, so the first clock edge before reset flipped a state bit and `function` counted one error at ss_hot and ss_cold, in the case that starts with both series bits set. The deck now sets the flip-flop's internal storage node as well as its output, so the register powers up in one consistent state.
+
+## Planted body fault with no operating point at ff_hot
+
+The first planted circuit fault, `tx_shunt_body_to_vss`, moves the body terminal of the top `tx_shunt` device to `vss` and leaves the island node on its body resistor and its `pw2dn` diode to the deep n-well alone. At ff_hot its `compression` run found no operating point, so `body_follow_txsh` had no value there and `signoff run` could not count the fault as caught, although the row failed at the other three corners (1.18 to 1.19 V). A deck of three parts (a 20 kohm `res_high_po` from a node to ground, a `pw2dn` diode from that node to a deep n-well, and the well on 100 kohm to 1.98 V) fails the same way with the ff parameters, even at 27 C, and converges with the tt parameters; in the product every island also holds the body junctions of its device, and every corner converges. The fault stays in and is listed as a miss in `signoff/pending`. A second fault, `tx_shunt_island_to_vss`, ties the whole island to `vss` in place of its body resistor, which is how a tap wired to ground would be drawn; its ff_hot `compression` run converges and misses `body_follow_txsh` with 1.27 V (`signoff sim signoff/gleam_antenna.toml compression --corner ff_hot` on a patched copy).
