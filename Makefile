@@ -9,10 +9,11 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
+RUN_LABEL ?= signoff run of 2026-12-23 04:16 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq test typical signoff pa-driving crossings clean-seq
+.PHONY: venv seq test typical signoff pa-driving crossings plots clean-seq
 
 all: seq
 
@@ -55,3 +56,7 @@ pa-driving: venv seq
 crossings: venv seq
 	for bench in tx_sparams rx_sparams compression idle function; do \
 		signoff sim records/crossings.toml $$bench || exit 1; done
+
+# the datasheet's plots, from the run folders of the last whole signoff run
+plots: venv
+	$(PYTHON) scripts/datasheet_plots.py --label "$(RUN_LABEL)"

@@ -7,6 +7,11 @@ gleam_antenna compression: tx to ant at -10 and 12 dBm available, 2.45 GHz
 .param freq=2.45e9
 .param vsmall={2*sqrt(2*50*1e-3*pwr(10,-1))}
 
+* solver: the default sparse one, named here because KLU stops with "timestep too small"
+* once a junction is driven hard into forward bias (a stack with a grounded body); with the
+* 0.1 ps step below the two agree within 0.01 V on every body figure (doc/failures.md)
+.option sparse
+
 * supplies
 vvdd vdd 0 {vdd}
 
@@ -44,15 +49,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 
-* small signal
-tran 2p 40n 0 4p
+* small signal; 0.1 ps steps (4000 a cycle): with 4 ps, trapezoidal steps pumped the floating
+* bodies up to 0.4 V above their settled level and the body figures moved by up to 0.15 V with the step
+tran 2p 40n 0 0.1p
 let out = v(ant)
 wrdata small.dat src out
 
 * large signal
 let vlarge = 2*sqrt(2*50*1e-3*10^1.2)
 alter @vsrc[sin] = [ 0 $&vlarge 2.45e9 0 0 0 ]
-tran 2p 40n 0 4p
+tran 2p 40n 0 0.1p
 let out = v(ant)
 let txsh3_d = v(xcore.xtxsh.drf)
 let txsh3_g = v(xcore.xtxsh.g3)

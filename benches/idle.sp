@@ -6,6 +6,10 @@ gleam_antenna idle: static supply current with the clock stopped, in each mode
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 
+* solver: KLU; in receive at ff and 1.62 V the default sparse solver let the bodies of the
+* on rx_series devices drift to 1 V and stalled (doc/failures.md)
+.option klu
+
 vvdd vdd 0 {vdd}
 .csparam supply={vdd}
 

@@ -4,6 +4,10 @@ gleam_antenna rx_sparams: three-port s-parameters in receive, 2.40 to 2.50 GHz
 
 .include $ROOT/cells/switch_core.spice
 
+* solver: KLU; at ff the default sparse solver gave answers that moved with gmin
+* (isolation 0.9 dB apart at ff_hot), KLU's did not (doc/failures.md)
+.option klu
+
 vvdd vdd 0 {vdd}
 
 * receive state on the driver inputs

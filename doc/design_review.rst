@@ -33,11 +33,11 @@ this tree, or says that it is not built yet.
      - high
      - Kit MIM capacitors across the top and middle device of each stack, and
        drain-source resistors that hold the inner nodes at 0 V DC. In the
-       recorded full run (``doc/records.md``) the worst share is 0.37 to 0.38
-       in ``tx_shunt`` and 0.38 to 0.40 in ``rx_series`` over the four
-       corners, and 0.42 and 0.43 with low resistors against ss devices, so
-       the 0.38 target of the plan is not reached everywhere. Compression
-       stays below 0.03 dB.
+       recorded full run (``doc/records.md``) the worst share is 0.37 to 0.39
+       in ``tx_shunt`` and 0.39 to 0.41 in ``rx_series`` over the four
+       corners, and up to 0.42 and 0.43 at the crossings, so the 0.38 target
+       of the plan is not reached everywhere. Compression stays below
+       0.03 dB and the forward body bias below 0.41 V.
      - ``compression`` prints the shares at every corner; ``make crossings``
        ran it at the crossings of the ranges (``doc/records.md``).
    * - R3

@@ -1,4 +1,7 @@
-"""Datasheet plots from the run folders of a signoff run or sim."""
+"""Datasheet plots (doc/sparams.png, doc/turnaround.png) from the run folders of a signoff run.
+
+The PNG files are generated: run `make plots` again after a new run, with RUN_LABEL naming it.
+"""
 
 import argparse
 import os
@@ -34,7 +37,7 @@ def sparams(runs, out, label):
     axes[1].set(xlabel="frequency (GHz)", ylabel="ant to rx isolation in Tx (dB)")
     axes[0].legend(fontsize=6, ncol=2)
     axes[1].legend(fontsize=6)
-    figure.suptitle(f"schematic, {label}", fontsize=8)
+    figure.suptitle(f"schematic, {label}; written by scripts/datasheet_plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -57,7 +60,7 @@ def turnaround(runs, out, label, corner):
     axis.axvline(286.45, color="grey", linewidth=0.5)
     axis.set(xlabel="time (ns)", ylabel="gain per RF cycle (dB)", ylim=(-60, 2))
     axis.legend(fontsize=7)
-    figure.suptitle(f"schematic, {label}, {corner}, mode edge at 286.45 ns", fontsize=8)
+    figure.suptitle(f"schematic, {label}, {corner}, mode edge at 286.45 ns;\nwritten by scripts/datasheet_plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

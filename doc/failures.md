@@ -36,4 +36,24 @@ With `.ic` set on the state outputs alone, the master and slave nodes of a flip-
 
 ## Planted body fault with no operating point at ff_hot
 
-The first planted circuit fault, `tx_shunt_body_to_vss`, moves the body terminal of the top `tx_shunt` device to `vss` and leaves the island node on its body resistor and its `pw2dn` diode to the deep n-well alone. At ff_hot its `compression` run found no operating point, so `body_follow_txsh` had no value there and `signoff run` could not count the fault as caught, although the row failed at the other three corners (1.18 to 1.19 V). A deck of three parts (a 20 kohm `res_high_po` from a node to ground, a `pw2dn` diode from that node to a deep n-well, and the well on 100 kohm to 1.98 V) fails the same way with the ff parameters, even at 27 C, and converges with the tt parameters; in the product every island also holds the body junctions of its device, and every corner converges. The fault stays in and is listed as a miss in `signoff/pending`. A second fault, `tx_shunt_island_to_vss`, ties the whole island to `vss` in place of its body resistor, which is how a tap wired to ground would be drawn; its ff_hot `compression` run converges and misses `body_follow_txsh` with 1.27 V (`signoff sim signoff/gleam_antenna.toml compression --corner ff_hot` on a patched copy).
+The first planted circuit fault, `tx_shunt_body_to_vss`, moves the body terminal of the top `tx_shunt` device to `vss` and leaves the island node on its body resistor and its `pw2dn` diode to the deep n-well alone. At ff_hot its `compression` run found no operating point, so `body_follow_txsh` had no value there and `signoff run` could not count the fault as caught, although the row failed at the other three corners (about 1.2 V). A deck of three parts (a 20 kohm `res_high_po` from a node to ground, a `pw2dn` diode from that node to a deep n-well, and the well on 100 kohm to 1.98 V) failed the same way with the ff parameters; of those parameters only `sw_polycd` mattered. That small deck converges with ngspice's KLU solver (next note), but the faulted whole circuit does not: at ff_hot, with KLU or the default solver, with plain resistors in place of the faulted island's body resistor, with node sets on the islands, with 200 gmin and source steps, and with `gmin`, `rshunt` or `itl1` changed, gmin stepping and source stepping fail, and the transient operating point that ngspice tries last failed ("timestep too small") or had not ended after several minutes. The unfaulted circuit converges at every corner. The fault stays in and is listed as a miss in `signoff/pending`. A second fault, `tx_shunt_island_to_vss`, ties the whole island to `vss` in place of its body resistor, which is how a tap wired to ground would be drawn; it is caught (`doc/records.md`).
+
+## Default sparse solver wrong at the fast corner
+
+ngspice's default sparse solver gave figures at ff that a change of nothing physical moved. Two symptoms:
+
+- In receive at ff and 1.62 V (`idle` at the crossing ff_hot_1v62), after the `rx_series` gate edge the bodies of the on `rx_series` devices drifted to 0.7 to 1.2 V, the deep n-well rose above `vdd`, and the time step fell to femtoseconds; the run did not end within signoff's 30 minutes.
+- In `tx_sparams` at ff_hot, the isolation from `ant` to `rx` read 48.33 dB with the default solver and 49.26 dB with KLU, on operating points equal within 0.1 mV. Lowering `gmin` from 1e-12 to 1e-15 S, which changes no admittance that matters at 2.45 GHz, moved the default solver's `S11` by 0.014 dB and its loss by 0.0006 dB, and moved nothing in KLU's answer to five digits. Pivot thresholds (`pivrel`, `pivtol`) did not change the default solver's answer. At tt the two solvers differ by 0.004 dB in `tx_il`.
+
+Cause, as far as it was traced (not proven): a badly conditioned matrix at the ff parameters of the poly resistors, which the default solver factors with too little accuracy; the three-part deck of the previous note is the smallest case found, and its default-solver operating point puts the well at 2.12 V, above its 1.98 V supply. With KLU the receive transient at ff_hot_1v62 ends in about 5 minutes with the bodies at 0 V within 0.1 mV, and the small deck converges.
+
+KLU was tried for every bench and has failures of its own, at the cycles or edges that drive a junction hard:
+
+- with the top island of `tx_shunt` tied to `vss` (the planted fault `tx_shunt_island_to_vss`), `compression` stopped with "timestep too small" at three corners with 4 ps steps, and at every corner with 0.1 ps steps, trapezoidal or Gear; the default solver runs the 0.1 ps deck at every corner;
+- `function` at the crossing ff_hot_1v62 stopped with "timestep too small" at 1.05 us, at a `pw2dn` diode of `tx_shunt`; the default solver ran it with no error.
+
+ngspice's KLU has a relative pivot tolerance but no absolute one, which is the likely difference. Fix: each bench runs on the solver that ran it at every corner and crossing tried. `tx_sparams`, `rx_sparams` and `idle` select KLU in their decks; `compression`, `turnaround`, `function` and `pa_driving` keep the default solver (`compression` names it). Where both solvers ran a bench, they agreed: `turnaround` within 0.8 ns at the four corners, `function` with no error at the four corners and the shortest break-to-make 62.6 to 62.8 ns with either, `idle` at tt within 0.0003 uA, `pa_driving` within 0.01 V at `tx`, 0.1 mV at `ant` and `rx` in receive and 7 uV at `rx` in isolate, and `compression` at 0.1 ps within 0.001 dB and 0.01 V of body bias.
+
+## Floating bodies pumped by the time step
+
+`compression` ran with a 4 ps step (100 a cycle). A step study at ss_hot on the schematic (trapezoidal and Gear, 4 ps down to 0.05 ps, run by hand outside `signoff run`) showed the mean voltage of the `tx_shunt` bodies over the last cycles at 0.31 to 0.41 V with 4 ps, falling towards 0.01 V as the step shrank, and `body_follow_txsh` anywhere from 0.29 to 0.46 V with no order in the step. Cause: the error of each coarse step on a floating body is rectified by its junctions, cycle after cycle, into a DC shift of the body; the finer the step, the smaller the shift. At 0.1 ps trapezoidal, 0.1 ps Gear and 0.05 ps trapezoidal agree within 0.015 V (`body_follow_txsh` 0.394 to 0.407 V, `body_follow_rxser` 0.362 to 0.373 V, compression 0.0195 to 0.0199 dB). Fix: `compression` steps at 0.1 ps; a run takes about 2 minutes. The other transient benches keep their steps: they read port voltages, times and counts, not the bodies.
