@@ -42,6 +42,10 @@ The longest bench was `turnaround` at ff_hot, 863 s from deck written to figures
 | `tx_shunt_island_to_vss` | `spec:body_follow_txsh` | caught: 1.249 to 1.272 V at all four corners |
 | `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not counted: no value at ff_hot (no operating point with either solver, `doc/failures.md`); the row fails at tt, ss_hot and ss_cold with 1.167 to 1.182 V; a listed miss |
 
+## CI run of commit 9a8ceca, 2026-12-23
+
+`.ci/run` on a clean clone of commit 9a8ceca with `../shared` beside it and an empty `HOME`, started 04:42 UTC on 8 cores: apt packages, the Python environment and the sequencer built from source, 122 tests passed, then `signoff run signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 1016 s, `faults` 382 s), exit 0. The whole of `.ci/run` took 1434 s. Every figure equalled the full run above to the printed digits; the longest bench was `turnaround` at ff_hot (775 s). This is the verdict of that commit: not signed off, with what fails on `signoff/pending`.
+
 ## Crossings of the ranges, 2026-12-23
 
 `make crossings` (`signoff sim records/crossings.toml`, one bench at a time) on the schematic. `tx_sparams`, `rx_sparams`, `compression` and `idle` come from the run started 03:52 UTC, with the benches as committed (KLU in the decks of the S-parameter benches and `idle`, `compression` on the default solver with 0.1 ps steps). `function` comes from the run started 00:55 UTC on the tree of commit 91380bd, in which `function` and its configuration were as committed; the `function` run of 03:52 had KLU as the configuration's solver and stopped at ff_hot_1v62 (`doc/failures.md`), and was not repeated with the default solver. Not a sign-off: the figures were read one by one against the limits. `turnaround` was not run at these corners.
