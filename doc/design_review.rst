@@ -37,7 +37,7 @@ this tree, or says that it is not built yet.
        in ``tx_shunt`` and 0.39 to 0.41 in ``rx_series`` over the four
        corners, and up to 0.42 and 0.43 at the crossings, so the 0.38 target
        of the plan is not reached everywhere. Compression stays below
-       0.03 dB and the forward body bias below 0.41 V.
+       0.03 dB and the forward body bias at most 0.42 V.
      - ``compression`` prints the shares at every corner; ``make crossings``
        ran it at the crossings of the ranges (``doc/records.md``).
    * - R3

@@ -47,7 +47,7 @@ At 12 dBm the off stacks divide unevenly, because the island and deep n-well jun
 | 5 | 7, 5 um | 11, 5 um | yes | 0.37 | 0.44 |
 | 6 | 8, 4 um | 12, 8 um | yes | 0.36 | 0.50 |
 
-The third attempt is built. The sweep was run by hand, outside any recorded run, before the configuration gained its 0.1 fF node capacitance (`cshunt`); the recorded full run of `doc/records.md` gives 0.37 and 0.40 at ff_hot for the same capacitors, so the table records the choice and `doc/records.md` holds the current figures. In `rx_series` the worst device moves from the antenna side to the rx side as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. The target of 0.38 is therefore not reached in `rx_series`. Compression stayed below 0.01 dB at every point of the sweep at ff_hot (run with the 4 ps step that `compression` then used; `doc/failures.md` gives the step's error on the body figures), and the forward body bias of every stacked device stays below 0.5 V, which the rows `body_follow_txsh` and `body_follow_rxser` hold.
+The third attempt is built. The sweep was run by hand, outside any recorded run, before the configuration gained its 0.1 fF node capacitance (`cshunt`); the recorded full run of `doc/records.md` gives 0.38 and 0.40 at ff_hot for the same capacitors, so the table records the choice and `doc/records.md` holds the current figures. In `rx_series` the worst device moves from the antenna side to the rx side as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. The target of 0.38 is therefore not reached in `rx_series`. Compression stayed below 0.01 dB at every point of the sweep at ff_hot (run with the 4 ps step that `compression` then used; `doc/failures.md` gives the step's error on the body figures), and the forward body bias of every stacked device stays below 0.5 V, which the rows `body_follow_txsh` and `body_follow_rxser` hold.
 
 ## Sequencer
 

@@ -6,7 +6,7 @@ Every figure here comes from the schematic: no block is drawn yet, so no figure 
 
 `signoff run signoff/gleam_antenna.toml` (signoff 1.6c) on 8 cores, on the schematic, started 04:16 UTC on the tree of commit 91380bd with the changes of the next commit applied (each bench on its solver, `compression` with 0.1 ps steps, docs); no cell, bench, measurement or configuration differed from that commit. The `spec` check took 1135 s and the `faults` check 409 s. Its verdict was SIGNOFF OPEN: what failed is on the pending list (the rows not built yet and the fault `tx_shunt_body_to_vss`).
 
-Two earlier full runs that day are superseded: one at 00:08 UTC (commit 9ef7053, the default solver for every bench and 4 ps steps in `compression`), and one at 03:38 UTC with KLU for every bench, whose `spec` figures equal this run's except the times of `turnaround` and `function` (within 0.8 ns) and whose `faults` check could not run `tx_shunt_island_to_vss` under KLU (`doc/failures.md`). The verdict of the committed tree is that of the CI run below.
+Three earlier full runs that day are superseded: one at 00:08 UTC (commit 9ef7053, the default solver for every bench and 4 ps steps in `compression`); one at 02:16 UTC with KLU for every bench and 4 ps steps, whose `faults` check could not run `tx_shunt_island_to_vss` (`doc/failures.md`); and one at 03:38 UTC with KLU for every bench but `compression`, which ran as committed, whose figures equal this run's except the times of `turnaround` and `function` (within 0.8 ns) and whose faults gave the same results. The verdict of the committed tree is that of the CI run below.
 
 ### Rows at each corner
 
@@ -48,7 +48,7 @@ The longest bench was `turnaround` at ff_hot, 863 s from deck written to figures
 
 ## Crossings of the ranges, 2026-12-23
 
-`make crossings` (`signoff sim records/crossings.toml`, one bench at a time) on the schematic. `tx_sparams`, `rx_sparams`, `compression` and `idle` come from the run started 03:52 UTC, with the benches as committed (KLU in the decks of the S-parameter benches and `idle`, `compression` on the default solver with 0.1 ps steps). `function` comes from the run started 00:55 UTC on the tree of commit 91380bd, in which `function` and its configuration were as committed; the `function` run of 03:52 had KLU as the configuration's solver and stopped at ff_hot_1v62 (`doc/failures.md`), and was not repeated with the default solver. Not a sign-off: the figures were read one by one against the limits. `turnaround` was not run at these corners.
+`make crossings` (`signoff sim records/crossings.toml`, one bench at a time) on the schematic. `tx_sparams`, `rx_sparams`, `compression` and `idle` come from the run started 03:52 UTC, in which the configuration named KLU as the solver and `compression` selected the default solver and 0.1 ps steps in its deck; that is the solver each of the four benches runs on as committed. `function` comes from the run started 00:55 UTC on the tree of commit 91380bd, in which `function` and its configuration were as committed; the `function` run of 03:52 had KLU as the configuration's solver and stopped at ff_hot_1v62 (`doc/failures.md`), and was not repeated with the default solver. Not a sign-off: the figures were read one by one against the limits. `turnaround` was not run at these corners.
 
 | figure | ss_cold_1v98 (ss, 1.98 V, -40 C, res and cap high) | ff_hot_1v62 (ff, 1.62 V, 85 C, res and cap low) | ss_hot_res_low (ss, 1.62 V, 85 C, res and cap low) | limit |
 |---|---|---|---|---|
