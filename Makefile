@@ -9,11 +9,11 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
-RUN_LABEL ?= signoff run of 2026-12-23 04:16 UTC
+RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq test typical signoff pa-driving crossings plots clean-seq
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme clean-seq
 
 all: seq
 
@@ -41,22 +41,63 @@ test: venv seq
 	$(PYTHON) -m pytest -q tests
 
 # every bench at the typical corner, with its table in build/signoff
-typical: venv seq
+typical: venv seq core-netlist
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-signoff: venv seq
+signoff: venv seq core-netlist
 	signoff run $(CONFIG)
 
 # a transmitter still driving 12 dBm through the turn to receive, once at each corner
-pa-driving: venv seq
+pa-driving: venv seq core-netlist
 	signoff sim records/pa_driving.toml pa_driving
+
+# every bench on the core with the kit's well junctions added, which signoff refuses as an extraction
+junctions: venv seq core-netlist
+	status=0; for bench in tx_sparams rx_sparams compression turnaround idle function; do \
+		signoff sim records/core_junctions.toml $$bench || status=1; done; exit $$status
 
 # each block's shortest benches at the crossings of the supply and temperature ranges;
 # function is the shortest transistor-level run of the sequencer
-crossings: venv seq
+crossings: venv seq core-netlist
 	for bench in tx_sparams rx_sparams compression idle function; do \
 		signoff sim records/crossings.toml $$bench || exit 1; done
 
 # the datasheet's plots, from the run folders of the last whole signoff run
-plots: venv
+plots: venv layout
 	$(PYTHON) scripts/datasheet_plots.py --label "$(RUN_LABEL)"
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/switch_core.gds -rd png=doc/switch_core.png
+
+# the results table of README.md, from the last whole signoff run
+readme: venv
+	$(PYTHON) scripts/readme_results.py --label "$(RUN_LABEL)"
+
+# the drawn core's own netlist: Magic's extraction, matched to the schematic by signoff, with
+# the kit's well junctions that Magic leaves out
+EXTRACTED = build/extracted
+CORE_SCHEMATIC = cells/switch_core.spice cells/tx_series.spice cells/tx_shunt.spice \
+	cells/rx_series.spice cells/rx_shunt.spice
+
+core-netlist: $(EXTRACTED)/switch_core_junctions.spice
+
+$(EXTRACTED)/switch_core.spice: build/layout/switch_core.gds $(CORE_SCHEMATIC) signoff/switch_core.toml
+	signoff extract signoff/switch_core.toml switch_core
+
+$(EXTRACTED)/switch_core_junctions.spice: $(EXTRACTED)/switch_core.spice build/layout/switch_core.report scripts/core_junctions.py
+	$(PYTHON) scripts/core_junctions.py $< build/layout/switch_core.report -o $@ \
+		--merged-output $(EXTRACTED)/switch_core_merged.spice \
+		--models-output $(EXTRACTED)/junction_models.spice \
+		--probe-output $(EXTRACTED)/switch_core_junctions_probes.spice
+
+# the switch core, drawn by Magic from the kit's device generators
+layout: build/layout/switch_core.gds
+
+build/layout/switch_core.gds: layout/switch_core.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/switch_core.report
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< \
+		> build/layout/switch_core.log 2>&1 < /dev/null
+	test -s $@ || { tail -5 build/layout/switch_core.log; exit 1; }
+
+build/layout/switch_core.report: build/layout/switch_core.gds
+	test -s $@

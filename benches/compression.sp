@@ -3,6 +3,7 @@ gleam_antenna compression: tx to ant at -10 and 12 dBm available, 2.45 GHz
 * 1k; tx fed from a 50 ohm source, ant and rx loaded with 50 ohm
 
 .include $ROOT/cells/switch_core.spice
+.include $ROOT/cells/core_straps.spice
 
 .param freq=2.45e9
 .param vsmall={2*sqrt(2*50*1e-3*pwr(10,-1))}
@@ -30,7 +31,8 @@ xdtxsh on_txsh ctl_txsh vdd 0 ctrl_driver
 xdrxser on_rxser ctl_rxser vdd 0 ctrl_driver
 xdrxsh on_rxsh ctl_rxsh vdd 0 ctrl_driver
 
-xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core
+xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps
+xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core
 
 * ports
 vsrc src 0 dc 0 sin(0 {vsmall} {freq} 0 0 0)
@@ -44,7 +46,7 @@ let period = 1/2.45e9
 save src ant tx rx xcore.xtxsh.n2 xcore.xtxsh.n1 xcore.xtxsh.g3 xcore.xtxsh.g2 xcore.xtxsh.g1
 + xcore.xtxsh.b3 xcore.xtxsh.b2 xcore.xtxsh.b1 xcore.xrxser.n2 xcore.xrxser.n1
 + xcore.xrxser.g3 xcore.xrxser.g2 xcore.xrxser.g1 xcore.xrxser.b3 xcore.xrxser.b2 xcore.xrxser.b1
-+ xcore.xtxser.b1 xcore.xtxser.da xcore.xtxser.db xcore.xtxsh.drf xcore.xtxsh.ds xcore.xrxser.da xcore.xrxser.db
++ xcore.xtxser.b1 tx_core ant_core vss_core rx_core
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
@@ -60,7 +62,7 @@ let vlarge = 2*sqrt(2*50*1e-3*10^1.2)
 alter @vsrc[sin] = [ 0 $&vlarge 2.45e9 0 0 0 ]
 tran 2p 40n 0 0.1p
 let out = v(ant)
-let txsh3_d = v(xcore.xtxsh.drf)
+let txsh3_d = v(tx_core)
 let txsh3_g = v(xcore.xtxsh.g3)
 let txsh3_s = v(xcore.xtxsh.n2)
 let txsh3_b = v(xcore.xtxsh.b3)
@@ -70,9 +72,9 @@ let txsh2_s = v(xcore.xtxsh.n1)
 let txsh2_b = v(xcore.xtxsh.b2)
 let txsh1_d = v(xcore.xtxsh.n1)
 let txsh1_g = v(xcore.xtxsh.g1)
-let txsh1_s = v(xcore.xtxsh.ds)
+let txsh1_s = v(vss_core)
 let txsh1_b = v(xcore.xtxsh.b1)
-let rxser3_d = v(xcore.xrxser.da)
+let rxser3_d = v(ant_core)
 let rxser3_g = v(xcore.xrxser.g3)
 let rxser3_s = v(xcore.xrxser.n2)
 let rxser3_b = v(xcore.xrxser.b3)
@@ -82,14 +84,14 @@ let rxser2_s = v(xcore.xrxser.n1)
 let rxser2_b = v(xcore.xrxser.b2)
 let rxser1_d = v(xcore.xrxser.n1)
 let rxser1_g = v(xcore.xrxser.g1)
-let rxser1_s = v(xcore.xrxser.db)
+let rxser1_s = v(rx_core)
 let rxser1_b = v(xcore.xrxser.b1)
 wrdata large.dat src out txsh3_d txsh3_g txsh3_s txsh3_b txsh2_d txsh2_g txsh2_s txsh2_b
 + txsh1_d txsh1_g txsh1_s txsh1_b rxser3_d rxser3_g rxser3_s rxser3_b rxser2_d rxser2_g rxser2_s rxser2_b
 + rxser1_d rxser1_g rxser1_s rxser1_b
 
 * on tx_series body against the mean of its drain and source
-let body_error = v(xcore.xtxser.b1) - (v(xcore.xtxser.da) + v(xcore.xtxser.db))/2
+let body_error = v(xcore.xtxser.b1) - (v(tx_core) + v(ant_core))/2
 meas tran txser_body_error_v max body_error from=30n to=40n
 meas tran txser_body_error_neg_v min body_error from=30n to=40n
 .endc

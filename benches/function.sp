@@ -5,7 +5,7 @@ gleam_antenna function: reset, transmit, receive, transmit with the sequencer ac
 * is released with tx_en high, and sees a second mode edge inside a dwell
 
 .include $ROOT/cells/switch_core.spice
-.include $ROOT/cells/gleam_antenna.spice
+.include $ROOT/cells/core_straps.spice
 .include $ROOT/build/seq/seq.spice
 
 .param vtone={2*sqrt(2*50*1e-3*pwr(10,-1))}
@@ -21,12 +21,19 @@ rclk clk_src clk 100
 rrst rst_src rst_n 100
 rmode mode_src tx_en 100
 
-xtop ant tx rx tx_en clk rst_n vdd 0 gleam_antenna
+* the levels of gleam_antenna, with the core in the deck itself so its gates can be probed
+xseq clk rst_n tx_en on_txser on_txsh on_rxser on_rxsh vdd 0 seq
+xdtxser on_txser ctl_txser vdd 0 ctrl_driver
+xdtxsh on_txsh ctl_txsh vdd 0 ctrl_driver
+xdrxser on_rxser ctl_rxser vdd 0 ctrl_driver
+xdrxsh on_rxsh ctl_rxsh vdd 0 ctrl_driver
+xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps
+xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core
 
 * both series state bits set before the first reset; the slave latch node of each
 * flop is set too, or the flop can come up holding the other value
-.ic v(xtop.xseq.state_0)={vdd} v(xtop.xseq.state_1)={vdd}
-.ic v(xtop.xseq.xreg_state_0.a_1283_21#)=0 v(xtop.xseq.xreg_state_1.a_1283_21#)=0
+.ic v(xseq.state_0)={vdd} v(xseq.state_1)={vdd}
+.ic v(xseq.xreg_state_0.a_1283_21#)=0 v(xseq.xreg_state_1.a_1283_21#)=0
 
 * ports
 vtx tx_src 0 dc 0 sin(0 {vtone} 2.45e9)
@@ -40,16 +47,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save tx_en rst_n clk ant rx xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
-+ xtop.xcore.xtxser.g1 xtop.xcore.xrxser.g3
+save tx_en rst_n clk ant rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh
++ xcore.xtxser.g1 xcore.xrxser.g3
 tran 5p 1300n 0 20p
 
-let ctl_txser = v(xtop.ctl_txser)
-let ctl_txsh = v(xtop.ctl_txsh)
-let ctl_rxser = v(xtop.ctl_rxser)
-let ctl_rxsh = v(xtop.ctl_rxsh)
-let g_txser = v(xtop.xcore.xtxser.g1)
-let g_rxser = v(xtop.xcore.xrxser.g3)
+let g_txser = v(xcore.xtxser.g1)
+let g_rxser = v(xcore.xrxser.g3)
 wrdata function.dat tx_en rst_n clk ctl_txser ctl_txsh ctl_rxser ctl_rxsh g_txser g_rxser ant rx
 
 * expected state, windows clear of the gate transients

@@ -3,6 +3,7 @@ gleam_antenna pa_driving: transmit to receive with the pa still driving 12 dBm
 * mode edge and after it, as from a pa that is switched off late
 
 .include $ROOT/cells/switch_core.spice
+.include $ROOT/cells/core_straps.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 

@@ -4,6 +4,7 @@ gleam_antenna turnaround: mode edge to within 0.1 dB of final loss, both directi
 * ant; the mode edge comes 1 ns after a rising clock edge, the longest latency
 
 .include $ROOT/cells/switch_core.spice
+.include $ROOT/cells/core_straps.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 
@@ -13,9 +14,11 @@ vvdd vdd 0 {vdd}
 .csparam supply={vdd}
 
 * digital inputs through 100 ohm, 200 ps edges; clock edges at 5 ns + k * 31.25 ns
+* the mode edge follows the clock edge at 223.75 ns, three clocks after the first
+* mode is made at 130 ns and settled
 vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 15.425n 31.25n)
 vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
-vmode mode_src 0 pulse(0 {vdd} 286.35n 200p 200p 1u 2u)
+vmode mode_src 0 pulse(0 {vdd} 224.75n 200p 200p 1u 2u)
 rclk clk_src clk 100
 rrst rst_src rst_n 100
 rmode mode_src tx_en 100
@@ -36,8 +39,11 @@ set wr_vecnames
 option numdgt=15
 save tx_en ant rx
 
+* 30 ps steps, 13.6 a cycle of the tone: against 20 ps steps, at tt and ss_hot, the
+* settling times moved by one rf cycle at most and the final gains read up to 0.007 dB lower
+
 * receive to transmit
-tran 5p 640n 0 20p
+tran 5p 577.5n 0 30p
 let mode = v(tx_en)
 let out = v(ant)
 wrdata to_tx.dat mode out
@@ -46,8 +52,8 @@ wrdata to_tx.dat mode out
 let vtone = 2*sqrt(2*50*1e-3*0.1)
 alter @vtx[sin] = [ 0 0 2.45e9 ]
 alter @vant[sin] = [ 0 $&vtone 2.45e9 ]
-alter @vmode[pulse] = [ $&supply 0 286.35e-9 200e-12 200e-12 1e-6 2e-6 ]
-tran 5p 640n 0 20p
+alter @vmode[pulse] = [ $&supply 0 224.75e-9 200e-12 200e-12 1e-6 2e-6 ]
+tran 5p 577.5n 0 30p
 let mode = v(tx_en)
 let out = v(rx)
 wrdata to_rx.dat mode out

@@ -3,6 +3,7 @@ gleam_antenna tx_sparams: three-port s-parameters in transmit, 2.40 to 2.50 GHz
 * ports 1 ant, 2 tx, 3 rx, each 50 ohm
 
 .include $ROOT/cells/switch_core.spice
+.include $ROOT/cells/core_straps.spice
 
 * solver: KLU; at ff the default sparse solver gave answers that moved with gmin
 * (isolation 0.9 dB apart at ff_hot), KLU's did not (doc/failures.md)
@@ -25,7 +26,8 @@ xdtxsh on_txsh ctl_txsh vdd 0 ctrl_driver
 xdrxser on_rxser ctl_rxser vdd 0 ctrl_driver
 xdrxsh on_rxsh ctl_rxsh vdd 0 ctrl_driver
 
-xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core
+xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps
+xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core
 
 * ports
 vant ant 0 dc 0 ac 1 portnum 1 z0 50

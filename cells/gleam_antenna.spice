@@ -10,6 +10,7 @@ xdtxsh on_txsh ctl_txsh vdd vss ctrl_driver
 xdrxser on_rxser ctl_rxser vdd vss ctrl_driver
 xdrxsh on_rxsh ctl_rxsh vdd vss ctrl_driver
 
-xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss switch_core
+xstraps tx ant rx vss tx_core ant_core rx_core vss_core core_straps
+xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core
 
 .ends gleam_antenna

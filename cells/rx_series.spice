@@ -1,13 +1,13 @@
 * rx_series: three stacked nfet_01v8 between ant (a) and rx (b), each in its own p-well island
 
-.subckt rx_series a b ctl vss dnw
+.subckt rx_series a b ctl vss
 
 * 3 x 400 um in 80 fingers: 8 ohm at ss_hot, 0.7 dB of the rx budget
-xm3 da g3 n2 b3 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
+xm3 a g3 n2 b3 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
 + ad=58 as=59.45 pd=23.2 ps=33.78
 xm2 n2 g2 n1 b2 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
 + ad=58 as=59.45 pd=23.2 ps=33.78
-xm1 n1 g1 db b1 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
+xm1 n1 g1 b b1 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
 + ad=58 as=59.45 pd=23.2 ps=33.78
 
 * rg*w = 4.8 Mohm um, rb*w = 8 Mohm um
@@ -20,28 +20,12 @@ xrb1 b1 vss vss sky130_fd_pr__res_high_po_0p35 l=19.1
 
 * balancing toward the antenna side, which swings in transmit while rx is held by rx_shunt;
 * larger top capacitors move the worst share to the rx-side device through the shared deep n-well
-xcb3 da n2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb3 a n2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * drain-source returns: 12 dBm pumps the inner nodes 0.2 V negative without them
-xrds3 da n2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+xrds3 a n2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
 xrds2 n2 n1 vss sky130_fd_pr__res_high_po_0p35 l=49.3
-xrds1 n1 db vss sky130_fd_pr__res_high_po_0p35 l=49.3
-
-* p-well islands 43 x 8 um in one deep n-well 141 x 14 um
-xdpw3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=344 perim=102
-xdpw2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=344 perim=102
-xdpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=344 perim=102
-xdnw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1974 perim=310
-
-* straps and contacts, 2 ohm in all, until the layout gives its own figure
-rsa a da 1.0
-rsb b db 1.0
-
-* wire load
-cwa a vss 8f
-cwb b vss 8f
-cwn2 n2 vss 3f
-cwn1 n1 vss 3f
+xrds1 n1 b vss sky130_fd_pr__res_high_po_0p35 l=49.3
 
 .ends rx_series

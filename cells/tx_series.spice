@@ -1,26 +1,14 @@
 * tx_series: one nfet_01v8 in deep n-well between tx (a) and ant (b)
 
-.subckt tx_series a b ctl vss dnw
+.subckt tx_series a b ctl vss
 
 * 200 um in 40 fingers of 5 um: 5.3 ohm at ss_hot (1070 ohm um), 0.45 dB of the tx budget
-xm1 da g1 db b1 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
+xm1 a g1 b b1 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 + ad=29 as=30.45 pd=11.6 ps=22.18
 
 * rg*w = 4.8 Mohm um: follows the swing when off (wrc > 40 at res low), settles in 10 ns when on (res high)
 xrg1 ctl g1 vss sky130_fd_pr__res_high_po_0p35 l=23.2
 * rb*w = 8 Mohm um, so the body follows the mean of drain and source
 xrb1 b1 vss vss sky130_fd_pr__res_high_po_0p35 l=39.2
-
-* p-well island 23 x 8 um, deep n-well 29 x 14 um
-xdpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=184 perim=62
-xdnw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=406 perim=86
-
-* straps and contacts, 1.16 ohm in all, until the layout gives its own figure
-rsa a da 0.58
-rsb b db 0.58
-
-* wire load
-cwa a vss 8f
-cwb b vss 8f
 
 .ends tx_series

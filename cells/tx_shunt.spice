@@ -1,13 +1,13 @@
 * tx_shunt: three stacked nfet_01v8 from tx to ground, each in its own p-well island
 
-.subckt tx_shunt rf ctl vss dnw
+.subckt tx_shunt rf ctl vss
 
 * 3 x 300 um in 60 fingers: 10.7 ohm at ss_hot holds a still-driving 12 dBm pa to about 0.4 V at tx
-xm3 drf g3 n2 b3 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+xm3 rf g3 n2 b3 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=17.4 ps=27.98
 xm2 n2 g2 n1 b2 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=17.4 ps=27.98
-xm1 n1 g1 ds b1 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
+xm1 n1 g1 vss b1 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=17.4 ps=27.98
 
 * rg*w = 4.8 Mohm um, rb*w = 8 Mohm um
@@ -19,28 +19,13 @@ xrb2 b2 vss vss sky130_fd_pr__res_high_po_0p35 l=25.9
 xrb1 b1 vss vss sky130_fd_pr__res_high_po_0p35 l=25.9
 
 * balancing: the island junctions pull the inner nodes to ground, so the top device takes the most
-* without them; about 100 fF and 35 fF bring the worst share to 0.36 at ff_hot
-xcb3 drf n2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* without them; about 100 fF and 35 fF bring the worst share below 0.40 at every corner
+xcb3 rf n2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcb2 n2 n1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * drain-source returns: 12 dBm pumps the inner nodes 0.1 to 0.2 V negative without them
-xrds3 drf n2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+xrds3 rf n2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
 xrds2 n2 n1 vss sky130_fd_pr__res_high_po_0p35 l=49.3
-xrds1 n1 ds vss sky130_fd_pr__res_high_po_0p35 l=49.3
-
-* p-well islands 33 x 8 um in one deep n-well 111 x 14 um
-xdpw3 b3 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=82
-xdpw2 b2 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=82
-xdpw1 b1 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=264 perim=82
-xdnw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=1554 perim=250
-
-* straps and contacts, 1 ohm in all, until the layout gives its own figure
-rsrf rf drf 0.5
-rss ds vss 0.5
-
-* wire load
-cwrf rf vss 8f
-cwn2 n2 vss 3f
-cwn1 n1 vss 3f
+xrds1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=49.3
 
 .ends tx_shunt

@@ -110,3 +110,139 @@ this tree, or says that it is not built yet.
        in series with the extracted arms.
      - ``tx_sparams`` and ``rx_sparams``; the recomputation from the layout
        is listed in ``signoff/pending`` with the layout.
+
+Layout and model plan
+---------------------
+
+The plan for the drawn core, the model and the sequencer's flow was reviewed in
+the same way, against the built first cut and the sign-off tool's own help.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - ``function`` probed ``v(xtop.xcore.xtxser.g1)``. Once the core is
+       drawn, the probe is renamed to the extracted net only where the path
+       starts at the core's own instance in the deck, so no vector is found.
+     - high
+     - ``function`` instantiates the sequencer, the four drivers, the straps
+       and the core itself, and probes ``xcore.xtxser.g1`` and
+       ``xcore.xrxser.g3``.
+     - ``function`` on the extracted core at every corner, and the fault
+       ``seq_no_dwell``.
+   * - L2
+     - Tying the top ``tx_shunt`` island to ``vss`` merges the probed body
+       ``b3`` into ``vss`` once the island is the body, so ``compression``
+       errors at every corner, which is no catch.
+     - high
+     - The island tie is the layout fault, aimed at ``lvs`` of the core. The
+       circuit fault ends the top ``tx_shunt`` body resistor on ``vdd`` in
+       the schematic and the layout alike and keeps every probed net.
+     - ``faults`` of ``signoff/switch_core.toml``
+       (``tx_shunt_island_to_vss``) and of ``signoff/gleam_antenna.toml``
+       (``tx_shunt_body_resistor_to_vdd``, ``body_follow_txsh`` at every
+       corner).
+   * - L3
+     - The model's rows read zero whatever its equations say if the arms are
+       fitted from the core's own Tx and Rx admittances.
+     - high
+     - The arms are to be fitted from the core in states that are neither
+       mode.
+     - Not built yet: the model is listed in ``signoff/pending``.
+   * - L4
+     - The recorded CI run already carried about 7000 CPU-seconds on 8 cores,
+       with the layout, its checks and a third ``idle`` run still to come.
+     - high
+     - The time of ``idle`` and ``turnaround`` was traced before anything was
+       cut (``doc/records.md``). The extracted core's 500 finger transistors
+       made a transient about fifty times slower, so parallel fingers are
+       merged in the simulated netlist. The two configurations run side by
+       side.
+     - The time of every CI run, recorded in ``doc/records.md``.
+   * - L5
+     - Magic extracts no well junction diodes, only a linear 0.12 fF/um2, so
+       a ``tx_shunt`` island carries about a third of the kit's junction.
+     - medium
+     - The LVS schematic has no well diodes. ``scripts/core_junctions.py``
+       adds the kit's junctions to Magic's netlist, scaled to match within
+       5% at 1.62 and 1.98 V. signoff refuses that netlist as an extraction,
+       so the rows are signed off on Magic's capacitance alone and a recorded
+       run on the netlist with junctions stands in. For the two stacks'
+       deep n-wells Magic's capacitance already exceeds the junction by 17 to
+       29%, and nothing is added there.
+     - ``tests/test_core_junctions.py``; ``records/core_junctions.toml``
+       (``doc/records.md``); both open items are in ``signoff/pending``.
+
+First cut
+---------
+
+These cases were found in the first cut by feeding the measurement code
+constructed signals, by longer runs of the schematic, and by reading the
+benches and documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - ``measure.settling`` read 0 ns for a switch that never turned (a
+       constant envelope at -40 dB) and for a record that ended before the
+       make, which passed the 250 ns row.
+     - high
+     - The envelope must be below the on level (-3 dB, ``--on-gain-db``) in
+       the first cycle after the edge and at or above it at the end.
+     - ``tests/test_measure_settling.py``: ``test_never_turns_fails``,
+       ``test_record_ends_before_make_fails``,
+       ``test_final_gain_too_low_fails``.
+   * - C2
+     - ``measure.compression`` never checked the drive, so a lost ``alter``
+       left both records at -10 dBm and the rows passed at 0 dB.
+     - high
+     - Each record's source fundamental must be within 1% of the amplitude of
+       ``--small-dbm`` and ``--large-dbm``.
+     - ``tests/test_measure_compression.py``: ``test_wrong_drive_fails``,
+       ``test_lost_large_drive_fails``, ``test_swapped_drives_fail``.
+   * - C3
+     - The body bias took the larger of Vbs and Vbd, but every test device
+       had Vbd larger. Settling took the cycle after the last one outside the
+       band, but every test envelope was monotonic.
+     - medium
+     - Tests added. A Vbd-only pick and a first-inside pick each fail them.
+     - ``test_device_peaks_and_shares`` (``rxser1`` with Vbs larger),
+       ``test_late_dip``, ``test_overshoot``.
+   * - C4
+     - Figures that no run made or the records contradict: 0.36 at ff_hot
+       for ``tx_shunt``, gate capacitance and resistor figures that
+       ``device`` did not print, an unnamed 0.01 to 0.14 dB, and a mode edge
+       0.1 ns after a clock edge where the comment said 1 ns.
+     - medium
+     - ``device`` prints the gate, body and resistor figures, and the notes
+       quote its run. The share is quoted from the recorded run. The unnamed
+       figure is marked unrecorded. The ``turnaround`` mode edge is 1 ns after
+       a rising clock edge.
+     - ``device`` at four corners (``doc/design_notes.md``); ``turnaround``.
+   * - C5
+     - ``idle`` judged its current without checking that the mode was
+       reached, and had no isolate case.
+     - medium
+     - A third run holds ``rst_n`` low. Each run reads back the four control
+       nets and prints how many are off their rail.
+     - ``idle`` at tt, project row ``idle_state``.
+   * - C6
+     - Shares counted each inner node's DC offset as swing, so a node still
+       settling at 40 ns read up to 0.03 high.
+     - low
+     - Each share and the stack's swing are taken about their means over the
+       window.
+     - ``test_inner_node_offset``.

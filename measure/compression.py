@@ -7,6 +7,8 @@ import numpy as np
 from measure import MeasureError, main, run_folder, waveform
 
 TERMINAL = re.compile(r"^(?P<stack>.*\D)(?P<index>[1-9]\d*)_(?P<terminal>[dgsb])$")
+SOURCE_OHM = 50
+DRIVE_TOLERANCE = 0.01
 
 
 def last_cycles(path, time, freq, cycles):
@@ -17,12 +19,21 @@ def last_cycles(path, time, freq, cycles):
     return start, stop
 
 
-def gain(path, record, freq, start, stop):
+def drive_amplitude(dbm):
+    return 2 * math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def gain(path, record, freq, start, stop, dbm):
     source, output = (
         waveform.tone_amplitudes(record["time"], record[name], freq, start, stop)[0]
         for name in ("src", "out"))
-    if not source > 0:
-        raise MeasureError(f"{path}: src holds no tone at {freq:.6g} Hz")
+
+    # a lost alter in the deck would leave both records at the small drive
+    expected = drive_amplitude(dbm)
+    if not abs(source / expected - 1) <= DRIVE_TOLERANCE:
+        raise MeasureError(
+            f"{path}: src holds {source:.4g} V at {freq:.6g} Hz, not the {expected:.4g} V "
+            f"of {dbm:.6g} dBm available (within {DRIVE_TOLERANCE:.0%})")
     if not output > 0:
         raise MeasureError(f"{path}: out holds no tone at {freq:.6g} Hz")
     return output / source
@@ -48,12 +59,23 @@ def find_stacks(path, names):
     return {stack: len(devices) for stack, devices in sorted(found.items())}
 
 
+def time_mean(time, values):
+    return np.trapezoid(values, time) / (time[-1] - time[0])
+
+
 def stack_figures(path, record, stack, count, window):
+    time = record["time"][window]
+
     def node(index, terminal):
         return record[f"{stack}{index}_{terminal}"][window]
 
-    swing = np.abs(node(count, "d") - node(1, "s")).max()
-    if not swing > 0:
+    # swings about their means, because the inner nodes of an off stack still carry a
+    # settling dc offset at the end of the record
+    def swing(values):
+        return np.abs(values - time_mean(time, values)).max()
+
+    stack_swing = swing(node(count, "d") - node(1, "s"))
+    if not stack_swing > 0:
         raise MeasureError(f"{path}: stack {stack} sees no swing")
 
     figures = {}
@@ -62,11 +84,14 @@ def stack_figures(path, record, stack, count, window):
     for index in range(1, count + 1):
         device = f"{stack}{index}"
         drain, gate, source, body = (node(index, terminal) for terminal in "dgsb")
+
+        # peaks stay absolute, since a gate or junction turns on at its own voltage
         figures[f"{device}_vgs_peak"] = (gate - source).max()
         figures[f"{device}_vgd_peak"] = (gate - drain).max()
         figures[f"{device}_vbs_peak"] = (body - source).max()
         figures[f"{device}_vbd_peak"] = (body - drain).max()
-        share = np.abs(drain - source).max() / swing
+
+        share = swing(drain - source) / stack_swing
         figures[f"{device}_share"] = share
         shares.append(share)
         forward.append(max(figures[f"{device}_vbs_peak"], figures[f"{device}_vbd_peak"]))
@@ -75,7 +100,7 @@ def stack_figures(path, record, stack, count, window):
     return figures
 
 
-def measure(small_path, large_path, freq, cycles):
+def measure(small_path, large_path, freq, cycles, small_dbm, large_dbm):
     if cycles < 1:
         raise MeasureError(f"cycles must be at least 1, not {cycles}")
     small = waveform.read(small_path, ("src", "out"))
@@ -83,9 +108,9 @@ def measure(small_path, large_path, freq, cycles):
 
     # gains over the last whole cycles
     gain_small = gain(small_path, small, freq,
-                      *last_cycles(small_path, small["time"], freq, cycles))
+                      *last_cycles(small_path, small["time"], freq, cycles), small_dbm)
     start, stop = last_cycles(large_path, large["time"], freq, cycles)
-    gain_large = gain(large_path, large, freq, start, stop)
+    gain_large = gain(large_path, large, freq, start, stop, large_dbm)
     figures = {
         "compression_db": 20 * math.log10(gain_small / gain_large),
         "gain_small_db": 20 * math.log10(2 * gain_small),
@@ -104,13 +129,15 @@ def parse(parser):
     parser.add_argument("--large", default="large.dat")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--small-dbm", type=float, required=True)
+    parser.add_argument("--large-dbm", type=float, required=True)
     return parser
 
 
 def run(args):
     folder = run_folder(args.dir)
     return measure(os.path.join(folder, args.small), os.path.join(folder, args.large),
-                   args.freq, args.cycles)
+                   args.freq, args.cycles, args.small_dbm, args.large_dbm)
 
 
 if __name__ == "__main__":

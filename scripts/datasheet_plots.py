@@ -37,7 +37,7 @@ def sparams(runs, out, label):
     axes[1].set(xlabel="frequency (GHz)", ylabel="ant to rx isolation in Tx (dB)")
     axes[0].legend(fontsize=6, ncol=2)
     axes[1].legend(fontsize=6)
-    figure.suptitle(f"schematic, {label}; written by scripts/datasheet_plots.py", fontsize=8)
+    figure.suptitle(f"extracted core, {label}; written by scripts/datasheet_plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -51,16 +51,31 @@ def envelope(path, column):
     return starts + period, amplitude
 
 
+def mode_edge(path):
+    record = waveform.read(path, ("mode", "out"))
+    high = record["mode"] > (record["mode"].max() + record["mode"].min()) / 2
+    changes = np.flatnonzero(high[1:] != high[:-1])
+    if len(changes) != 1:
+        raise SystemExit(f"{path}: the mode changes {len(changes)} times, not once")
+    return record["time"][changes[0] + 1]
+
+
 def turnaround(runs, out, label, corner):
     figure, axis = plt.subplots(figsize=(6, 3.2))
+    edges = []
     for name, title in (("to_tx", "Rx to Tx, ant"), ("to_rx", "Tx to Rx, rx")):
-        time, amplitude = envelope(os.path.join(runs, "turnaround", corner, name + ".dat"), "out")
+        path = os.path.join(runs, "turnaround", corner, name + ".dat")
+        time, amplitude = envelope(path, "out")
         gain = 20 * np.log10(np.maximum(2 * amplitude / 0.2, 1e-6))
         axis.plot(time * 1e9, gain, label=title)
-    axis.axvline(286.45, color="grey", linewidth=0.5)
+        edges.append(mode_edge(path) * 1e9)
+    for edge in sorted(set(round(edge, 2) for edge in edges)):
+        axis.axvline(edge, color="grey", linewidth=0.5)
     axis.set(xlabel="time (ns)", ylabel="gain per RF cycle (dB)", ylim=(-60, 2))
     axis.legend(fontsize=7)
-    figure.suptitle(f"schematic, {label}, {corner}, mode edge at 286.45 ns;\nwritten by scripts/datasheet_plots.py", fontsize=8)
+    marks = " and ".join(f"{edge:.2f}" for edge in sorted(set(round(edge, 2) for edge in edges)))
+    figure.suptitle(f"extracted core, {label}, {corner}, mode edge at {marks} ns;\n"
+                    "written by scripts/datasheet_plots.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

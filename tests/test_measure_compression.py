@@ -11,7 +11,13 @@ from measure import MeasureError, compression, waveform
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = 2.45e9
 CYCLES = 20
-SHARES = {"txsh": (0.25, 0.30, 0.45), "rxser": (0.40, 0.35, 0.25)}
+SMALL_DBM, LARGE_DBM = -10.0, 12.0
+SMALL_AMP = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (SMALL_DBM / 10))
+LARGE_AMP = 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (LARGE_DBM / 10))
+
+# share and body position of each device, with the body of rxser1 near its drain so that its vbs is the larger
+SHARES = {"txsh": ((0.25, 0.2), (0.30, 0.2), (0.45, 0.2)),
+          "rxser": ((0.40, 0.9), (0.35, 0.2), (0.25, 0.2))}
 TOP = 1.2
 
 
@@ -27,11 +33,11 @@ def fundamental(amplitude, clip):
     return 2 * amplitude / math.pi * (angle + math.sin(angle) * math.cos(angle))
 
 
-def sine_record(drive, clip=np.inf, stacks=False):
+def sine_record(drive, clip=1.0, stacks=False, offsets=None):
     time = uneven_time(40 / FREQ, 1 / (25 * FREQ))
     wave = np.sin(2 * np.pi * FREQ * time)
     src = drive * wave
-    out = np.clip(src / 2, -clip, clip)
+    out = np.clip(src / 2, -clip * drive / 2, clip * drive / 2)
 
     # the first cycles differ, so a fit over the whole record shows
     early = time < 15 / FREQ
@@ -40,24 +46,27 @@ def sine_record(drive, clip=np.inf, stacks=False):
     if not stacks:
         return record
 
-    # each device takes a fixed part of the stack voltage
+    # each device takes a fixed part of the stack voltage, with dc offsets on inner nodes
     top = TOP * wave
-    for stack, shares in SHARES.items():
+    offsets = offsets or {}
+    for stack, devices in SHARES.items():
         bottom = np.zeros_like(top)
-        for index, share in enumerate(shares, start=1):
-            drain = bottom + share * top
+        level = 0.0
+        for index, (share, body) in enumerate(devices, start=1):
+            level += share
+            drain = level * top + offsets.get(f"{stack}{index}_d", 0.0)
             record[f"{stack}{index}_d"] = drain
             record[f"{stack}{index}_g"] = bottom + 0.7 * (drain - bottom)
             record[f"{stack}{index}_s"] = bottom
-            record[f"{stack}{index}_b"] = bottom + 0.2 * (drain - bottom) - 0.05
+            record[f"{stack}{index}_b"] = bottom + body * (drain - bottom) - 0.05
             bottom = drain
     record["txsh2_g"][early] += 5.0
     return record
 
 
 def write_pair(folder, large=None, small=None):
-    waveform.write(folder / "small.dat", small or sine_record(0.02))
-    waveform.write(folder / "large.dat", large or sine_record(2.0, clip=0.5, stacks=True))
+    waveform.write(folder / "small.dat", small or sine_record(SMALL_AMP))
+    waveform.write(folder / "large.dat", large or sine_record(LARGE_AMP, clip=0.5, stacks=True))
     return folder / "small.dat", folder / "large.dat"
 
 
@@ -67,10 +76,14 @@ def window_peaks(time):
     return top.max(), -top.min()
 
 
+def measure(small_path, large_path, cycles=CYCLES):
+    return compression.measure(small_path, large_path, FREQ, cycles, SMALL_DBM, LARGE_DBM)
+
+
 # gain and compression
 
 def test_clipped_sine(tmp_path):
-    result = compression.measure(*write_pair(tmp_path), FREQ, CYCLES)
+    result = measure(*write_pair(tmp_path))
     expected = 20 * math.log10(fundamental(1.0, 0.5))
     assert expected == pytest.approx(-4.3077, abs=1e-3)
     assert result["gain_small_db"] == pytest.approx(0.0, abs=0.01)
@@ -79,73 +92,124 @@ def test_clipped_sine(tmp_path):
 
 
 def test_expansion_is_negative(tmp_path):
-    small = sine_record(0.02, clip=0.005)
-    large = sine_record(4.0)
-    result = compression.measure(*write_pair(tmp_path, large=large, small=small), FREQ, CYCLES)
+    small = sine_record(SMALL_AMP, clip=0.5)
+    large = sine_record(LARGE_AMP)
+    result = measure(*write_pair(tmp_path, large=large, small=small))
     assert result["compression_db"] == pytest.approx(
-        20 * math.log10(fundamental(0.01, 0.005) / 0.01), abs=0.01)
+        20 * math.log10(fundamental(1.0, 0.5)), abs=0.01)
+
+
+# drive
+
+@pytest.mark.parametrize("which", ["small", "large"])
+@pytest.mark.parametrize("factor", [0.98, 1.02])
+def test_wrong_drive_fails(tmp_path, which, factor):
+    records = {"small": sine_record(SMALL_AMP), "large": sine_record(LARGE_AMP, stacks=True)}
+    records[which]["src"] *= factor
+    with pytest.raises(MeasureError, match=f"{which}.dat: src holds"):
+        measure(*write_pair(tmp_path, **records))
+
+
+@pytest.mark.parametrize("factor", [0.995, 1.005])
+def test_drive_within_tolerance(tmp_path, factor):
+    small = sine_record(SMALL_AMP)
+    small["src"] *= factor
+    result = measure(*write_pair(tmp_path, small=small))
+    assert result["gain_small_db"] == pytest.approx(20 * math.log10(1 / factor), abs=0.01)
+
+
+def test_lost_large_drive_fails(tmp_path):
+    with pytest.raises(MeasureError, match="large.dat: src holds 0.2 V .* not the 2.518 V"):
+        measure(*write_pair(tmp_path, large=sine_record(SMALL_AMP)))
+
+
+def test_swapped_drives_fail(tmp_path):
+    small, large = sine_record(LARGE_AMP), sine_record(SMALL_AMP)
+    with pytest.raises(MeasureError, match="small.dat: src holds"):
+        measure(*write_pair(tmp_path, small=small, large=large))
 
 
 # stacked devices
 
 def test_device_peaks_and_shares(tmp_path):
     small_path, large_path = write_pair(tmp_path)
-    result = compression.measure(small_path, large_path, FREQ, CYCLES)
+    result = measure(small_path, large_path)
     positive, negative = window_peaks(waveform.read(large_path)["time"])
-    for stack, shares in SHARES.items():
-        for index, share in enumerate(shares, start=1):
+    for stack, devices in SHARES.items():
+        for index, (share, body) in enumerate(devices, start=1):
             device = f"{stack}{index}"
             rise, fall = share * positive, share * negative
             assert result[f"{device}_vgs_peak"] == pytest.approx(0.7 * rise, rel=1e-6)
             assert result[f"{device}_vgd_peak"] == pytest.approx(0.3 * fall, rel=1e-6)
-            assert result[f"{device}_vbs_peak"] == pytest.approx(0.2 * rise - 0.05, rel=1e-6)
-            assert result[f"{device}_vbd_peak"] == pytest.approx(0.8 * fall - 0.05, rel=1e-6)
+            assert result[f"{device}_vbs_peak"] == pytest.approx(body * rise - 0.05, rel=1e-6)
+            assert result[f"{device}_vbd_peak"] == pytest.approx(
+                (1 - body) * fall - 0.05, rel=1e-6)
             assert result[f"{device}_share"] == pytest.approx(share, rel=1e-6)
     assert result["txsh_worst_share"] == pytest.approx(0.45, rel=1e-6)
     assert result["rxser_worst_share"] == pytest.approx(0.40, rel=1e-6)
-    for stack, shares in SHARES.items():
-        worst = max(0.8 * share * negative - 0.05 for share in shares)
-        assert result[f"{stack}_worst_body_forward_v"] == pytest.approx(worst, rel=1e-6)
+    assert result["txsh_worst_body_forward_v"] == pytest.approx(
+        0.8 * 0.45 * negative - 0.05, rel=1e-6)
+    assert result["rxser_worst_body_forward_v"] == pytest.approx(
+        0.9 * 0.40 * positive - 0.05, rel=1e-6)
+
+
+def test_inner_node_offset(tmp_path):
+    offset = -0.04
+    large = sine_record(LARGE_AMP, clip=0.5, stacks=True, offsets={"txsh1_d": offset})
+    small_path, large_path = write_pair(tmp_path, large=large)
+    result = measure(small_path, large_path)
+    positive, negative = window_peaks(waveform.read(large_path)["time"])
+
+    # the offset leaves every share alone
+    for index, (share, _) in enumerate(SHARES["txsh"], start=1):
+        assert result[f"txsh{index}_share"] == pytest.approx(share, rel=1e-6)
+    assert result["txsh_worst_share"] == pytest.approx(0.45, rel=1e-6)
+
+    # but moves the body figures, which stay absolute
+    assert result["txsh1_vbd_peak"] == pytest.approx(0.8 * (0.25 * negative - offset) - 0.05,
+                                                     rel=1e-6)
+    assert result["txsh2_vbd_peak"] == pytest.approx(0.8 * (0.30 * negative + offset) - 0.05,
+                                                     rel=1e-6)
 
 
 def test_no_stack_columns(tmp_path):
-    result = compression.measure(*write_pair(tmp_path, large=sine_record(4.0)), FREQ, CYCLES)
+    result = measure(*write_pair(tmp_path, large=sine_record(LARGE_AMP)))
     assert sorted(result) == ["compression_db", "gain_large_db", "gain_small_db"]
 
 
 @pytest.mark.parametrize("column", ["rxser2_b", "txsh1_s"])
 def test_missing_terminal_fails(tmp_path, column):
-    large = sine_record(4.0, stacks=True)
+    large = sine_record(LARGE_AMP, stacks=True)
     del large[column]
     with pytest.raises(MeasureError, match=column):
-        compression.measure(*write_pair(tmp_path, large=large), FREQ, CYCLES)
+        measure(*write_pair(tmp_path, large=large))
 
 
 def test_gap_in_stack_fails(tmp_path):
-    large = sine_record(4.0, stacks=True)
+    large = sine_record(LARGE_AMP, stacks=True)
     for terminal in "dgsb":
         del large[f"txsh2_{terminal}"]
     with pytest.raises(MeasureError, match="stack txsh"):
-        compression.measure(*write_pair(tmp_path, large=large), FREQ, CYCLES)
+        measure(*write_pair(tmp_path, large=large))
 
 
 # inputs that must fail
 
 def test_short_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="shorter"):
-        compression.measure(*write_pair(tmp_path), FREQ, 50)
+        measure(*write_pair(tmp_path), cycles=50)
 
 
 def test_missing_column_fails(tmp_path):
-    small = sine_record(0.02)
+    small = sine_record(SMALL_AMP)
     del small["out"]
     with pytest.raises(MeasureError, match="no column out"):
-        compression.measure(*write_pair(tmp_path, small=small), FREQ, CYCLES)
+        measure(*write_pair(tmp_path, small=small))
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        compression.measure(tmp_path / "small.dat", tmp_path / "large.dat", FREQ, CYCLES)
+        measure(tmp_path / "small.dat", tmp_path / "large.dat")
 
 
 def test_garbled_line_fails(tmp_path):
@@ -154,30 +218,34 @@ def test_garbled_line_fails(tmp_path):
     lines[100] = lines[100].replace("e", "q", 1)
     large_path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="line 101"):
-        compression.measure(tmp_path / "small.dat", large_path, FREQ, CYCLES)
+        measure(tmp_path / "small.dat", large_path)
 
 
 # command line
 
-def run_cli(folder):
+def run_cli(folder, *extra):
     return subprocess.run(
         [sys.executable, "-m", "measure.compression", "--dir", str(folder),
-         "--freq", str(FREQ), "--cycles", str(CYCLES)],
+         "--freq", str(FREQ), "--cycles", str(CYCLES), *extra],
         cwd=ROOT, capture_output=True, text=True)
+
+
+DRIVES = ("--small-dbm", "-10", "--large-dbm", "12")
 
 
 def test_cli(tmp_path):
     write_pair(tmp_path)
-    result = run_cli(tmp_path)
+    result = run_cli(tmp_path, *DRIVES)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names[:3] == ["compression_db", "gain_small_db", "gain_large_db"]
     assert "rxser3_vbd_peak" in names and names[-1] == "txsh_worst_body_forward_v"
 
 
-@pytest.mark.parametrize("fault", ["missing file", "garbled line", "missing column"])
+@pytest.mark.parametrize("fault", ["missing file", "garbled line", "missing column",
+                                   "no drive given", "drives swapped"])
 def test_cli_fails(tmp_path, fault):
-    small = sine_record(0.02)
+    small = sine_record(SMALL_AMP)
     if fault == "missing column":
         del small["src"]
     write_pair(tmp_path, small=small)
@@ -186,7 +254,9 @@ def test_cli_fails(tmp_path, fault):
     if fault == "garbled line":
         path = tmp_path / "small.dat"
         path.write_text(path.read_text().replace("e-", "e--", 1))
-    result = run_cli(tmp_path)
+    drives = {"no drive given": (),
+              "drives swapped": ("--small-dbm", "12", "--large-dbm", "-10")}
+    result = run_cli(tmp_path, *drives.get(fault, DRIVES))
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1

@@ -1,0 +1,39 @@
+# run as: klayout -zz -r scripts/layout_plot.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+import pya
+
+# sky130 layers that show the core's structure, back to front
+LAYERS = [
+    ("dnwell", 64, 18, "#4060ff", 3),
+    ("nwell", 64, 20, "#8080ff", 3),
+    ("diff", 65, 20, "#00cc66", 1),
+    ("tap", 65, 44, "#009944", 1),
+    ("poly", 66, 20, "#ff3030", 1),
+    ("poly resistor", 66, 13, "#ff9900", 1),
+    ("metal1", 68, 20, "#a0a0ff", 1),
+    ("metal2", 69, 20, "#ff60ff", 1),
+    ("metal3", 70, 20, "#60e0e0", 1),
+    ("mim", 89, 44, "#ffff00", 1),
+    ("metal4", 71, 20, "#c08040", 1),
+]
+
+width = int(globals().get("width", 900))
+view = pya.LayoutView()
+view.load_layout(gds, False)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.clear_layers()
+for name, layer, datatype, color, pattern in LAYERS:
+    properties = pya.LayerPropertiesNode()
+    properties.source = f"{layer}/{datatype}@1"
+    properties.name = name
+    properties.fill_color = int(color[1:], 16)
+    properties.frame_color = int(color[1:], 16)
+    properties.dither_pattern = pattern
+    view.insert_layer(view.end_layers(), properties)
+view.max_hier()
+view.zoom_fit()
+
+box = view.active_cellview().cell.dbbox()
+height = max(200, int(width * box.height() / box.width()))
+view.save_image(png, width, height)

@@ -1,0 +1,211 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "core_junctions.py"
+LIBRARY = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = {"pw2dn": "sky130_fd_pr__model__parasitic__diode_pw2dn",
+          "ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
+
+
+def run(tmp_path, netlist, report):
+    output = tmp_path / "out.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(netlist), str(report), "-o", str(output)],
+        capture_output=True, text=True)
+    return result, output
+
+
+def added_diodes(text):
+    return re.findall(r"^xjunction_\S+ (\S+) (\S+) (\S+) area=(\S+) perim=(\S+)$", text, re.M)
+
+
+def capacitance(deck_lines, tmp_path, names):
+    deck = tmp_path / "check.sp"
+    deck.write_text("\n".join(["junction match", f".lib {LIBRARY} tt"] + deck_lines + [
+        ".control", "set num_threads=1", "ac lin 1 1e6 1e6"]
+        + [f"let c_{name} = -imag(v{name}#branch)/(2*pi*1e6)\nprint c_{name}" for name in names]
+        + [".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    values = dict(re.findall(r"^c_(\w+)\s*=\s*(\S+)", result.stdout, re.M))
+    return {name: float(values[name]) for name in names}
+
+
+def test_added_junction_matches_kit(tmp_path):
+    result, output = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert "C0 xtxser_b1 dnw_txser 22.08f" in text
+    diodes = added_diodes(text)
+    assert [(anode, cathode) for anode, cathode, *_ in diodes] == [
+        ("xtxser_b1", "dnw_txser"), ("vss", "dnw_txser")]
+
+    # the kit's junction of the drawn size against the added diode plus Magic's capacitance
+    drawn = {"xtxser_b1": ("pw2dn", 184, 62, 22.08e-15 + 2.2e-18),
+             "vss": ("ps2dn", 406, 86, 48.72e-15)}
+    lines, names = [], []
+    for anode, cathode, model, area, perim in diodes:
+        kind, full_area, full_perim, magic = drawn[anode]
+        assert model == MODELS[kind]
+        assert 0 < float(area) < full_area and 0 < float(perim) < full_perim
+        for bias in (1.62, 1.98):
+            tag = f"{kind}_{int(bias * 100)}"
+            lines += [f"vkit_{tag} kit_{tag} 0 dc {bias} ac 1",
+                      f"xkit_{tag} 0 kit_{tag} {model} area={full_area} perim={full_perim}",
+                      f"vsum_{tag} sum_{tag} 0 dc {bias} ac 1",
+                      f"xsum_{tag} 0 sum_{tag} {model} area={area} perim={perim}",
+                      f"csum_{tag} sum_{tag} 0 {magic}"]
+            names += [f"kit_{tag}", f"sum_{tag}"]
+    values = capacitance(lines, tmp_path, names)
+    for name in names[::2]:
+        kit, total = values[name], values[name.replace("kit_", "sum_")]
+        assert abs(total / kit - 1) < 0.05, (name, kit, total)
+
+
+def test_scale_follows_magic_capacitance(tmp_path):
+    # doubling Magic's capacitance must shrink the added diode
+    netlist = tmp_path / "double.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text()
+                       .replace("22.08f", "44.16f").replace("0.0022p", "0.0044p"))
+    first, first_output = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report")
+    (tmp_path / "first.spice").write_text(first_output.read_text())
+    second, second_output = run(tmp_path, netlist, CASES / "junctions.report")
+    assert first.returncode == 0 and second.returncode == 0
+    single = float(added_diodes((tmp_path / "first.spice").read_text())[0][3])
+    double = float(added_diodes(second_output.read_text())[0][3])
+    assert double < single - 20
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xtxser_b1 dnw_txser area", "xtxsh_b3 dnw_txser area"), "no net xtxsh_b3"),
+    (("area=184", "area=abc"), "cannot read"),
+    (("perim=62", "perim=0"), "positive"),
+    (("junction pw2dn", "junction pw2nw"), "unknown junction"),
+])
+def test_bad_report_fails(tmp_path, change, message):
+    report = tmp_path / "bad.report"
+    report.write_text((CASES / "junctions.report").read_text().replace(*change))
+    result, output = run(tmp_path, CASES / "junctions_magic.spice", report)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_report_without_junctions_fails(tmp_path):
+    report = tmp_path / "empty.report"
+    report.write_text("strap tx tx_series 0.25\n")
+    result, _ = run(tmp_path, CASES / "junctions_magic.spice", report)
+    assert result.returncode == 1 and "no junction lines" in result.stderr
+
+
+def test_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text()
+                       .replace("switch_core", "other_core"))
+    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
+    assert result.returncode == 1 and "no subcircuit switch_core" in result.stderr
+
+
+def test_magic_capacitance_above_kit_adds_nothing(tmp_path):
+    # Magic's linear capacitance above the junction: no diode, and the excess is printed
+    netlist = tmp_path / "large.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace("48.72f", "80f"))
+    result, output = run(tmp_path, netlist, CASES / "junctions.report")
+    assert result.returncode == 0, result.stderr
+    assert [anode for anode, *_ in added_diodes(output.read_text())] == ["xtxser_b1"]
+    line = next(line for line in result.stdout.splitlines() if line.startswith("ps2dn"))
+    errors = [float(word.rstrip("%")) for word in line.split("error ")[1].split()]
+    assert "scale 0.0000" in line and all(15 < error < 25 for error in errors), line
+
+
+def test_magic_capacitance_far_above_kit_fails(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace("22.08f", "220f"))
+    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
+    assert result.returncode == 1 and "more than twice" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result, _ = run(tmp_path, tmp_path / "absent.spice", CASES / "junctions.report")
+    assert result.returncode == 1
+
+
+def test_probe_view_names_nets_as_the_schematic(tmp_path):
+    output, probe = tmp_path / "out.spice", tmp_path / "probe.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
+         str(CASES / "junctions.report"), "-o", str(output), "--probe-output", str(probe),
+         "--instances", "xtxser"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = probe.read_text()
+    assert "X0 tx g1 ant xtxser.b1 sky130_fd_pr__nfet_01v8" in text
+    assert "C0 xtxser.b1 dnw_txser 22.08f" in text
+    assert re.search(r"^xjunction_xtxser_b1_dnw_txser xtxser\.b1 dnw_txser ", text, re.M)
+    assert "xtxser_b1 " not in text.replace("xjunction_xtxser_b1_", "")
+    assert output.read_text().count("xtxser_b1") > text.count("xtxser_b1")
+
+
+def test_parallel_fingers_merge(tmp_path):
+    output, merged = tmp_path / "out.spice", tmp_path / "merged.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
+         str(CASES / "junctions.report"), "-o", str(output), "--merged-output", str(merged)],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    devices = [line for line in merged.read_text().splitlines() if "nfet" in line]
+    # X2 has drain and source the other way round, so its ad and as swap into X0's
+    assert devices[0] == ("X0 tx g1 ant xtxser_b1 sky130_fd_pr__nfet_01v8 "
+                          "ad=3.45 pd=17.58 as=2.45 ps=16.58 w=10 l=0.15 nf=2")
+    assert devices[1].startswith("X3 tx g2 ant xtxser_b1 ") and devices[1].endswith("w=5 l=0.15 nf=1")
+    assert devices[2].startswith("X4 tx g1 ant ") and devices[2].endswith("w=5 l=0.3 nf=1")
+    assert len(devices) == 3
+    assert "C0 xtxser_b1 dnw_txser 22.08f" in merged.read_text()
+    assert "xjunction" not in merged.read_text()
+    assert output.read_text().count("nf=2") == 1
+
+
+def test_transistor_without_width_fails(tmp_path):
+    netlist = tmp_path / "nowidth.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace(" w=5 l=0.3", " l=0.3"))
+    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
+    assert result.returncode == 1 and "no w or l" in result.stderr
+
+
+def test_junction_models_drop_only_the_series_resistance(tmp_path):
+    output, models = tmp_path / "out.spice", tmp_path / "models.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
+         str(CASES / "junctions.report"), "-o", str(output), "--models-output", str(models)],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = models.read_text()
+    kit = Path(LIBRARY).parent / "continuous" / "models_diodes.spice"
+    kit_lines = kit.read_text().splitlines()
+    for kind in ("pw2dn", "ps2dn"):
+        name = MODELS[kind]
+        start = next(i for i, line in enumerate(kit_lines) if line.split()[:2] == [".subckt", name])
+        end = next(i for i in range(start, len(kit_lines)) if kit_lines[i].split()[:2] == [".ends", name])
+        block = [line.replace(name, f"junction_{kind}") for line in kit_lines[start:end + 1]]
+        kept = [line for line in block if not re.match(r"^\+\s*rs\s*=", line)]
+        assert len(block) - len(kept) == 1
+        assert "\n".join(kept) in text
+    assert not re.search(r"^\+\s*rs\s*=", text, re.M)
+    assert re.search(r"^xjunction_xtxser_b1_dnw_txser xtxser_b1 dnw_txser junction_pw2dn ",
+                     output.read_text(), re.M)
+
+
+def test_junction_models_need_the_kit(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
+         str(CASES / "junctions.report"), "-o", str(tmp_path / "out.spice"),
+         "--models-output", str(tmp_path / "models.spice"), "--pdk-root", str(tmp_path / "nokit")],
+        capture_output=True, text=True)
+    assert result.returncode == 1 and "no kit diode models" in result.stderr

@@ -33,60 +33,98 @@ gleam-antenna is a single-pole double-throw transmit/receive switch for the 2.4 
 | transmit | on | off | off | on |
 | receive | off | on | on | off |
 
+## Operating conditions
+
+| condition | minimum | typical | maximum |
+|---|---|---|---|
+| supply `vdd` (V) | 1.62 | 1.80 | 1.98 |
+| temperature (C) | -40 | 27 | 85 |
+| clock `clk` (MHz) | | 32 | |
+| available power at `tx` (dBm) | | | 12 |
+
+The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the resistors and capacitors high at the slow corners and low at the fast one.
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the full run `signoff run signoff/gleam_antenna.toml` of 2026-12-23, 04:16 UTC, recorded in `doc/records.md`, as the worst over the corners tt, ss_hot, ss_cold and ff_hot. The binding rows are at 2.45 GHz.
+Every figure comes from the drawn core, extracted by Magic with its parallel fingers merged, with the strap resistance that the layout script computes in series with its ports, and from the schematics of the drivers and the sequencer. The table below is a generated section, written by `make readme` (`scripts/readme_results.py`) from `build/signoff/gleam_antenna/spec/values.csv` of the run that it names. The binding rows are at 2.45 GHz.
 
-| row | figure | worst over the corners | limit |
-|---|---|---|---|
-| `tx_il` | insertion loss tx to ant in transmit | 0.696 dB at ss_hot | at most 1.5 dB |
-| `rx_il` | insertion loss ant to rx in receive | 1.041 dB at ss_hot | at most 1.8 dB |
-| `isolation` | ant to rx in transmit | 47.0 dB at ss_hot | at least 25 dB (stretch 30 dB) |
-| `compression` | gain drop at 12 dBm available, tx to ant | 0.020 dB at ss_hot | at most 1 dB |
-| `compression_mismatch` | the same over 10 mismatch samples at tt | 0.013 dB | at most 1 dB |
-| `turnaround_to_tx` | mode edge to within 0.1 dB of final gain | 171.0 ns at ss_hot | at most 250 ns |
-| `turnaround_to_rx` | the same toward receive | 175.9 ns at ss_hot | at most 250 ns |
-| `idle_current` | supply current, clock stopped, at tt | 0.0037 uA (receive) | at most 1 uA |
-| `function_tt`, `function` | misrouted phases and series-arm overlaps | 0 at every corner | 0 |
-| `body_follow_txsh` (project row) | forward body bias in the off `tx_shunt` stack | 0.408 V at ss_hot | at most 0.5 V |
-| `body_follow_rxser` (project row) | forward body bias in the off `rx_series` stack | 0.372 V at ss_hot | at most 0.5 V |
-| `body_follow_txser` (project rows) | body of the on `tx_series` device against its channel | +0.171 V, -0.175 V | within 0.5 V |
+<!-- results: written by scripts/readme_results.py; edit the script, not this table -->
+
+Figures of the signoff run of 2026-12-23 08:00 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` was simulated from its extracted layout and every other block from its schematic.
+
+| row | about | worst | where | netlist | limit |
+|---|---|---|---|---|---|
+| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.6353 dB | ss_hot | schematic | at most 1.5 |
+| `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.9383 dB | ss_hot | schematic | at most 1.8 |
+| `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 dB | ss_hot | schematic | at least 25 |
+| `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 dB | ss_hot | schematic | at least 30 |
+| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01795 dB | ss_hot | schematic | at most 1 |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01065 dB | tt sample 7 | schematic | at most 1 |
+| `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 171.4 ns | ss_hot | schematic | at most 250 |
+| `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 176.7 ns | ss_hot | schematic | at most 250 |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.003171 uA | tt | schematic | at most 1 |
+| `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
+| `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
+| `model_tx_il` | model minus transistor Tx-mode insertion loss | not run | | | at least -0.25 and at most 0.25 |
+| `model_rx_il` | model minus transistor Rx-mode insertion loss | not run | | | at least -0.25 and at most 0.25 |
+| `model_p1db` | Tx input P1dB from the model, stretch | not run | | | at least 15 |
+| `logic_bench` | self-checking sequencer bench around the switch model | not run | | | at most 0 |
+| `logic_reset` | outputs that are unknown after reset | not run | | | at most 0 |
+| `flow_violations` | routing and antenna violations of the routed sequencer | not run | | | at most 0 |
+| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | not run | | | at least 0 |
+| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | not run | | | at least 0 |
+| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | not run | | | at least 0 |
+| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | not run | | | at least 0 |
+| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.08164 V | ff_hot | schematic | at most 0.5 |
+| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 V | ff_hot | schematic | at least -0.5 |
+| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.2896 V | ff_hot | schematic | at most 0.5 |
+| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2675 V | ff_hot | schematic | at most 0.5 |
+| `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | tt | schematic | at most 0 |
+
+<!-- end of results -->
+
+![drawn core](doc/switch_core.png)
+
+The drawn core is 145.4 x 65.9 um (9582 um2). It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in `signoff run signoff/switch_core.toml`, whose own row holds the transmit loss of the core alone, its control pins on 200 ohm, at tt, ss_hot and ff_hot.
+
+The rows are signed off on Magic's linear well capacitance, because signoff refuses an extracted netlist that carries the kit's well junction diodes. A run on the core with those junctions added stands in (`records/core_junctions.toml`), and its figures are in `doc/records.md`.
 
 ![insertion loss and isolation over the band](doc/sparams.png)
 
 ![turnaround at tt](doc/turnaround.png)
 
-The two plots are generated files, written by `make plots` (`scripts/datasheet_plots.py`) from the run folders of the same full run: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, and the gain per RF cycle through both turns at tt, with the mode edge marked.
+The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core.
 
-The rows not yet built (the model, the sequencer's own bench and flow, the layout) and every unmet figure are listed in `signoff/pending`, which CI prints.
+The rows not yet built (the model, the sequencer's own bench and flow) and every unmet figure or open item are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN, so gleam-antenna is not signed off.
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN, so gleam-antenna is not signed off.
 
 ## Use
 
-The machine needs ngspice, Yosys, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
+The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
 
-The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
+`make layout` draws the core into `build/layout` and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
 
     make typical
 
-The tests (measurement code, sequencer bench and proofs) run with:
+The tests (measurement code, the netlist and README scripts, the straps against the layout, sequencer bench and proofs) run with:
 
     make test
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, and `make plots` redraws the two plots from the last whole run; their results are in `doc/records.md`.
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE, one a file |
+| `layout/` | the Magic script that draws the switch core |
 | `rtl/` | the sequencer |
 | `benches/` | ngspice testbenches |
 | `measure/` | measurement scripts that the benches' post steps run |
-| `scripts/` | the sequencer's synthesis script and its SPICE writer |
+| `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots and the results table |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `records/` | configuration of recorded runs outside CI |
 | `tests/` | tests, their cases and the planted faults |

@@ -4,16 +4,23 @@ The switch is series-shunt with resistive body floating. Every switch device is 
 
 ## Device figures
 
-The sizes start from one device of 100 um (20 fingers) at the switch's own bias, with its gate and body on 20 kohm and every terminal at 0 V DC. These are schematic figures of the `device` bench (`signoff sim signoff/gleam_antenna.toml device --corner CORNER`).
+The sizes start from one device of 100 um (20 fingers) at the switch's own bias, with its gate and body on 20 kohm and every terminal at 0 V DC. The figures below come from the schematic, as printed by the `device` bench in the runs of 2026-12-23, 07:07 UTC (`signoff sim signoff/gleam_antenna.toml device --corner CORNER`, signoff 1.6c, one corner at a time). Coff and the off conductance are read at the drain with the gate and body floating on their resistors. The gate and body capacitances are read at 2.45 GHz from the terminal driven alone, with the gate at `vdd` (on) or 0 V (off) and every other terminal held at 0 V. Every capacitance includes the 0.1 fF that the configuration puts on each node, about 0.001 fF/um of this device.
 
-| corner | Ron·W (ohm·um) | Coff at 2.45 GHz (fF/um) | off conductance (uS/um) |
-|---|---|---|---|
-| tt | 764 | 0.346 | 0.326 |
-| ss_hot | 1070 | 0.387 | 0.278 |
-| ss_cold | 761 | 0.360 | 0.327 |
-| ff_hot | 942 | 0.332 | 0.234 |
+| corner | Ron·W (ohm·um) | Coff (fF/um) | off conductance (uS/um) | gate, on (fF/um) | gate, off (fF/um) | body, gate on (fF/um) | body, gate off (fF/um) |
+|---|---|---|---|---|---|---|---|
+| tt | 764 | 0.348 | 0.325 | 1.52 | 0.871 | 1.25 | 1.23 |
+| ss_hot | 1070 | 0.389 | 0.277 | 1.49 | 0.857 | 1.40 | 1.37 |
+| ss_cold | 761 | 0.362 | 0.327 | 1.50 | 0.859 | 1.35 | 1.34 |
+| ff_hot | 942 | 0.333 | 0.233 | 1.54 | 0.894 | 1.12 | 1.10 |
 
-A one-device AC run at tt gives a gate capacitance of 1.52 fF/um on and 0.76 fF/um off, and 1.23 fF/um from body to the other terminals. A `res_high_po` of 0.35 um width gives about 995 ohm/um plus 960 ohm of heads at tt.
+The same runs measure `res_high_po_0p35` at 10 mV from two lengths, 10 and 50 um. The slope gives the resistance per um and the intercept the two heads together.
+
+| corner | resistance (ohm/um) | heads (ohm) |
+|---|---|---|
+| tt | 995 | 963 |
+| ss_hot | 1133 | 1069 |
+| ss_cold | 1065 | 1052 |
+| ff_hot | 907 | 867 |
 
 ## Arms
 
@@ -30,13 +37,52 @@ Each stack carries kit MIM capacitors across its top device (7 x 7 um, about 100
 
 The arm drivers are two inverters, the output stage 8 um of pfet and 4 um of nfet, about 200 ohm against the 4 kohm of a stack's gate resistors in parallel.
 
+## Layout
+
+`layout/switch_core.tcl` draws the core in Magic from the kit's generators (`make layout`, about 2 s, written to `build/layout`). The core is 145.4 x 65.9 um, 9582 um2. The transmit arms form the left column, `tx_series` above `tx_shunt` on one `tx` plate, and the receive arms the right column, `rx_series` above `rx_shunt` on one `rx` plate. The `ant` strap crosses the top between the columns and the `vss` strap the bottom. The three devices of a stack are drawn alike, one above the other at a 12 um pitch, and each balancing capacitor is placed on the inner side beside the device it spans. Every gate, body, drain-source and deep n-well resistor, the `ctl_*`, `vss` and `vdd` lines and the substrate taps are on the outer sides over plain substrate, so the third terminal of every resistor is `vss` as in the schematic.
+
+![drawn core](switch_core.png)
+
+The plot is written by `make plots` (`scripts/layout_plot.py`, KLayout) from the built GDS.
+
+| arm | p-well island (um) | deep n-well (um) |
+|---|---|---|
+| `tx_series`, `rx_shunt` | 21.11 x 7.34 | 23.51 x 9.74 |
+| `tx_shunt` | 30.71 x 7.34, three | 33.11 x 33.74 |
+| `rx_series` | 40.31 x 7.34, three | 42.71 x 33.74 |
+
+Each island is separated from the next by 4.66 um of n-well inside the arm's deep n-well, and carries a p-tap of its body net. The n-well ring of each deep n-well is tapped all round and picked up at one corner to its 100 kohm return.
+
 ## Straps and contacts
 
-The schematic carries the strap and contact resistance that a capacitance-only extraction will not see, as series resistors at the ends of each arm: 1.16 ohm in `tx_series`, 2 ohm in `rx_series` and 1 ohm in each shunt arm. These are the estimates of the loss budget (0.10 dB in transmit and 0.17 dB in receive). Every printed loss contains them. When the core is drawn they must be recomputed from the drawn straps and kept in series with the extracted arms.
+The straps and buses are metal3, 3.9 um wide, and each finger rises to them on metal2 0.66 um wide. At 12 dBm available into 50 ohm a strap carries 25 mA peak, 18 mA rms. The straps are held to the average-current densities of the kit's technology LEF at 90 C (6.8 mA/um on metal3, 2.8 mA/um on metal2) at the peak current, which the layout script checks as it draws. The 0.26 um metal2 neck at each finger end and the generator's own metal1 finger columns reach about 4.8 mA/um at the peak, above the average figure but within the kit's rms figure of 6.1 mA/um. signoff does not check current density.
+
+The extraction is capacitance only, so the layout script computes each strap's resistance from its length, width and layer and from the count of every contact and via array that it draws, at the kit's typical sheet and via resistance, and prints it in `build/layout/switch_core.report`.
+
+| port | arm | strap (ohm) |
+|---|---|---|
+| `ant` | `tx_series` | 0.303 |
+| `ant` | `rx_series` | 0.361 |
+| `tx` | `tx_series` | 0.046 |
+| `tx` | `tx_shunt` | 0.030 |
+| `rx` | `rx_series` | 0.023 |
+| `rx` | `rx_shunt` | 0.045 |
+| `vss` | `tx_shunt` | 0.359 |
+| `vss` | `rx_shunt` | 0.334 |
+
+`cells/core_straps.spice` puts the largest figure of each port in series with that port of the drawn core (0.046, 0.361, 0.045 and 0.359 ohm), and every bench instantiates it beside the core, so every printed loss contains the straps. `tests/test_core_straps.py` holds those values to the printed report. The first cut carried estimates of 1.16 ohm in `tx_series`, 2 ohm in `rx_series` and 1 ohm in each shunt arm, three to five times what the drawn straps put in each path (0.41 ohm from `tx` to `ant` and from `ant` to `rx`).
+
+## Extracted core
+
+Every bench simulates the drawn core, never its schematic. signoff extracts the GDS with Magic and matches it to `cells/switch_core.spice`. Magic writes every gate finger as its own transistor, 500 in all, and a transient of the core then runs about fifty times slower than with one device of many fingers (1 ns of `compression` took 32 s). `make core-netlist` therefore merges parallel fingers as netgen does for LVS (`scripts/core_junctions.py`, into `build/extracted/switch_core_merged.spice`), and that netlist, with all of Magic's capacitors, is the one that the configurations name as `extracted`. At tt the merged netlist reads 0.012 dB more loss in both modes than the finger-by-finger one (`tx_il` 0.502 against 0.490 dB, `rx_il` 0.740 against 0.727 dB) and isolation within 0.03 dB.
+
+Magic extracts the p-well to deep n-well and deep n-well to substrate junctions as a linear 0.12 fF/um2, with no diode. The schematic that LVS reads has no well diodes for that reason. `scripts/core_junctions.py` also writes the netlist with the kit's `pw2dn` and `ps2dn` junctions added from the drawn areas, scaled so that diode and Magic's capacitance together match the kit's junction within 1.4% at 1.62 and 1.98 V. For the deep n-wells of `tx_shunt` and `rx_series`, Magic's linear capacitance (147 and 185 fF) already exceeds the kit's junction (126 to 121 and 151 to 144 fF), so nothing is added there. signoff refuses a netlist with added diodes as an extraction of the cell, so the rows are signed off on Magic's capacitance alone, and a recorded run on the netlist with the junctions stands in (`records/core_junctions.toml`, `doc/records.md`). Both are listed in `signoff/pending`.
+
+Without its well diodes the schematic no longer divides the stacks as the drawn core does. At tt the schematic gives the bottom `tx_shunt` device 0.43 of the swing, because the balancing capacitors were sized against the junctions, while the extracted core gives 0.33 to 0.34 to every device. Only the extracted figures are quoted.
 
 ## Stack division
 
-At 12 dBm the off stacks divide unevenly, because the island and deep n-well junctions load the inner nodes. The `compression` bench prints the share of each stacked device, the largest |Vds| over the largest swing across its stack, over the last 20 cycles. The capacitor sizes were found by running the `compression` deck at ff_hot on the schematic with the capacitors varied by hand, outside `signoff run`.
+At 12 dBm the off stacks divide unevenly, because the island and deep n-well junctions load the inner nodes. The `compression` bench prints the share of each stacked device, the largest excursion of its Vds about its mean over the largest excursion across its stack, over the last 20 cycles. The sweep below read the shares about zero, before that change. The capacitor sizes were found by running the `compression` deck at ff_hot on the schematic with the capacitors varied by hand, outside `signoff run`.
 
 | attempt | `tx_shunt` top, middle | `rx_series` top, middle | drain-source resistors | worst share `tx_shunt` | worst share `rx_series` |
 |---|---|---|---|---|---|
@@ -47,7 +93,22 @@ At 12 dBm the off stacks divide unevenly, because the island and deep n-well jun
 | 5 | 7, 5 um | 11, 5 um | yes | 0.37 | 0.44 |
 | 6 | 8, 4 um | 12, 8 um | yes | 0.36 | 0.50 |
 
-The third attempt is built. The sweep was run by hand, outside any recorded run, before the configuration gained its 0.1 fF node capacitance (`cshunt`); the recorded full run of `doc/records.md` gives 0.38 and 0.40 at ff_hot for the same capacitors, so the table records the choice and `doc/records.md` holds the current figures. In `rx_series` the worst device moves from the antenna side to the rx side as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. The target of 0.38 is therefore not reached in `rx_series`. Compression stayed below 0.01 dB at every point of the sweep at ff_hot (run with the 4 ps step that `compression` then used; `doc/failures.md` gives the step's error on the body figures), and the forward body bias of every stacked device stays below 0.5 V, which the rows `body_follow_txsh` and `body_follow_rxser` hold.
+The third attempt is built. The sweep was run by hand, outside any recorded run, before the configuration gained its 0.1 fF node capacitance (`cshunt`); the recorded schematic run of `doc/records.md` gives 0.38 and 0.40 at ff_hot for the same capacitors, so the table records the choice and `doc/records.md` holds the current figures. In `rx_series` the worst device moves from the antenna side to the rx side as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. The target of 0.38 is therefore not reached in `rx_series`. Compression stayed below 0.01 dB at every point of the sweep at ff_hot (run with the 4 ps step that `compression` then used; `doc/failures.md` gives the step's error on the body figures), and the forward body bias of every stacked device stays below 0.5 V, which the rows `body_follow_txsh` and `body_follow_rxser` hold.
+
+## Extracted figures against the schematic
+
+The full run on the extracted core (08:00 UTC, `doc/records.md`) moved several figures by more than their step error from the schematic run of the first cut (04:16 UTC). Both are full `signoff run`s.
+
+| figure at ss_hot | schematic | extracted core | cause |
+|---|---|---|---|
+| `tx_il` (dB) | 0.696 | 0.635 | straps of 0.41 ohm in the path against the 1.16 ohm estimate (-0.07 dB), less the merged fingers (+0.01 dB) |
+| `rx_il` (dB) | 1.041 | 0.938 | straps of 0.41 ohm against the 2 ohm estimate (-0.14 dB), less the wiring capacitance and merged fingers |
+| `isolation` (dB) | 47.05 | 41.16 | wiring across the off `rx_series` stack (104 fF from `rx` to the lower inner node) and the 0.36 ohm ground strap under the on `rx_shunt` |
+| worst share, `tx_shunt` | 0.393 | 0.342 | Magic's linear well capacitance, about 40% of the kit's `pw2dn` junction, loads the inner nodes less than the schematic's diodes |
+| `body_follow_txsh` (V) | 0.408 | 0.268 | the more even division |
+| `turnaround_to_rx` (ns) | 175.9 | 176.7 | the extracted wiring capacitance on the gate nets slows the gates by about 2 ns, and the mode edge moved from 0.1 ns to 1 ns after a clock edge (-0.8 to -1.2 ns) |
+
+The loss and isolation come from an AC analysis and carry no step error. The step error of the shares and body figures is about 0.015 V (`doc/failures.md`), and that of the settling times one RF cycle (0.41 ns). Idle current, function and compression moved by less than their step errors or by a few thousandths of a dB. With the kit's junctions added to the extracted core (`doc/records.md`), the loss rises by 0.02 to 0.03 dB and the isolation falls by 0.3 to 0.4 dB against the signed-off netlist.
 
 ## Sequencer
 

@@ -8,15 +8,15 @@ The first operating point of every arm failed, and one converged to a deep n-wel
 
 ## Inner stack nodes pumped negative
 
-At 12 dBm the inner nodes of the off `rx_series` stack settled 0.18 to 0.22 V below ground and the bodies of its devices 0.2 to 0.6 V below ground, because the body and drain junctions rectify the swing and the inner nodes have no DC path. The shares printed by `compression` then counted the offset as swing. Drain-source resistors of 50 kohm (`res_high_po`) now return every inner node to 0 V. At 2.45 GHz they are more than 50 times the reactance of the off devices, so they do not change the division.
+At 12 dBm the inner nodes of the off `rx_series` stack settled 0.18 to 0.22 V below ground and the bodies of its devices 0.2 to 0.6 V below ground, because the body and drain junctions rectify the swing and the inner nodes have no DC path. The shares printed by `compression` then counted the offset as swing. Drain-source resistors of 50 kohm (`res_high_po`) now return every inner node to 0 V. At 2.45 GHz they are more than 50 times the reactance of the off devices, so they do not change the division. The inner nodes still settle toward their DC level at the end of the 40 ns run, so `compression` takes each device's share and the stack's swing about their means over the window. The body and gate peaks stay absolute, because a junction or a gate turns on at its own voltage.
 
 ## Balancing capacitors too small
 
-With 25 fF across the top device and 8 fF across the middle one, the top device of `rx_series` took 0.70 of the stack swing at ff_hot and the top device of `tx_shunt` 0.54. Larger capacitors were swept (`doc/design_notes.md`). In `rx_series` the worst share moves to the rx-side device as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. The chosen 7 um and 4 um MIM capacitors give 0.36 in `tx_shunt` and 0.44 in `rx_series`.
+With 25 fF across the top device and 8 fF across the middle one, the top device of `rx_series` took 0.70 of the stack swing at ff_hot and the top device of `tx_shunt` 0.54. Larger capacitors were swept (`doc/design_notes.md`). In `rx_series` the worst share moves to the rx-side device as the top capacitor grows, because the three islands share one deep n-well, which couples the antenna swing into the lower nodes. With the chosen 7 um and 4 um MIM capacitors the recorded full run of 2026-12-23 (`doc/records.md`) gives a worst share of 0.379 in `tx_shunt` and 0.396 in `rx_series` at ff_hot.
 
 ## Planted body fault not caught by compression
 
-A `tx_shunt` device with its body tied to `vss` raised the compression at tt only from 0.01 to 0.14 dB, so the compression row could not catch it. The device's body junction, however, was forward-biased by 1.2 V on the negative peaks, against 0.3 to 0.4 V with a floating body. The project rows `body_follow_txsh` and `body_follow_rxser` hold the forward body bias of every stacked device below 0.5 V, and the fault is aimed at the first of them.
+A `tx_shunt` device with its body tied to `vss` raised the compression at tt only from 0.01 to 0.14 dB, so the compression row could not catch it. No record names the run that gave those figures, so they stand unrecorded. The device's body junction, however, was forward-biased by 1.17 to 1.18 V on the negative peaks at tt, ss_hot and ss_cold in the recorded full run (`doc/records.md`), against 0.38 to 0.41 V with a floating body. The project rows `body_follow_txsh` and `body_follow_rxser` hold the forward body bias of every stacked device below 0.5 V, and the fault is aimed at the first of them.
 
 ## Repeated time points in ngspice output
 
@@ -57,3 +57,17 @@ ngspice's KLU has a relative pivot tolerance but no absolute one, which is the l
 ## Floating bodies pumped by the time step
 
 `compression` ran with a 4 ps step (100 a cycle). A step study at ss_hot on the schematic (trapezoidal and Gear, 4 ps down to 0.05 ps, run by hand outside `signoff run`) showed the mean voltage of the `tx_shunt` bodies over the last cycles at 0.31 to 0.41 V with 4 ps, falling towards 0.01 V as the step shrank, and `body_follow_txsh` anywhere from 0.29 to 0.46 V with no order in the step. Cause: the error of each coarse step on a floating body is rectified by its junctions, cycle after cycle, into a DC shift of the body; the finer the step, the smaller the shift. At 0.1 ps trapezoidal, 0.1 ps Gear and 0.05 ps trapezoidal agree within 0.015 V (`body_follow_txsh` 0.394 to 0.407 V, `body_follow_rxser` 0.362 to 0.373 V, compression 0.0195 to 0.0199 dB). Fix: `compression` steps at 0.1 ps; a run takes about 2 minutes. The other transient benches keep their steps: they read port voltages, times and counts, not the bodies.
+
+## Extracted core too slow to simulate
+
+The first transient of the drawn core, `compression` at tt on signoff's own extraction, had not ended after 4 minutes, against about 2 minutes for the schematic. Magic writes every 5 um gate finger as its own transistor, 500 in all against 8 in the schematic, and 1 ns of the large-signal run took 32 s, so one `compression` run would have taken about 43 minutes and CI about two hours. Fix: `make core-netlist` merges transistors that share gate, body, model, length and both other terminals into one device of the summed width, finger count and junction areas, as netgen merges them for LVS, and keeps every capacitor of Magic's netlist. signoff accepts the merged netlist as an extraction of the cell, and `compression` runs in about 3.5 minutes. The merged netlist reads 0.012 dB more loss at tt in both modes than the finger-by-finger one, and the same isolation within 0.03 dB.
+
+## Well junctions refused as part of the extraction
+
+With the kit's `pw2dn` and `ps2dn` diodes added to Magic's netlist, signoff refused the netlist as an extraction of the cell ("model__parasitic__diode_pw2dn: 8 in the layout, 0 in the schematic"), and every bench reported no value. A schematic with the diodes would fail LVS instead, because Magic extracts none. The rows are therefore signed off on Magic's linear well capacitance alone, the item stays open in `signoff/pending` as a `tool:` row, and a recorded run on the netlist with the junctions stands in (`doc/records.md`).
+
+For the deep n-wells of `tx_shunt` and `rx_series`, Magic's linear 0.12 fF/um2 already exceeds the kit's junction at 1.62 to 1.98 V, because the kit's `ps2dn` falls with reverse bias and carries much of its capacitance on the perimeter. No diode can bring them down to the kit's figure, so none is added, and the two wells stay 17 to 29% high, which is also listed.
+
+## Kit junction models stop the transient
+
+On the netlist with the kit's junctions added, `compression` stopped with "timestep too small" about 80 ps into the 12 dBm run, at every corner and mismatch sample, and `idle` at 170 ns, both at `vvdd#branch`. The node voltages just before the stop were smooth and within the supply, and no solver, integration method, step or tolerance changed it. Cause: the kit's `pw2dn` and `ps2dn` models give `cj` per square micron but `rs = 900e-12`, a value written for an area in square metres, so with the area in square microns ngspice joins every junction to an inner node through about 1e11 S (7e-12 ohm). Next to femtofarads and the 1e-12 S of `gmin` the matrix is too badly conditioned for the current of the supply to converge. The same models were in the schematic of the first cut, where they did not happen to stop a run. Fix: `make core-netlist` writes the two kit subcircuits again with the `rs` line left out and everything else unchanged (`build/extracted/junction_models.spice`), and the netlist with junctions uses them. The resistance removed is a few picoohms. `tests/test_core_junctions.py` checks that only that line differs from the kit's file.

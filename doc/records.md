@@ -1,14 +1,108 @@
 # Recorded runs
 
-Every figure here comes from the schematic: no block is drawn yet, so no figure contains extracted wiring. The arms carry the estimated strap and contact resistance of `doc/design_notes.md`, so every loss below contains it.
+The figures of the first four sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The drivers and the sequencer are simulated from their schematics. The last sections keep the runs of the first cut, which come from the schematic.
 
-## Full sign-off run, 2026-12-23
+## Full sign-off run on the extracted core, 2026-12-23
+
+`signoff run signoff/gleam_antenna.toml` (signoff 1.6c) on 8 cores, started 08:00 UTC on the working tree that was then committed, took 882 s: `spec` 540 s and `faults` 342 s. Its verdict was SIGNOFF OPEN. What failed is on the pending list: the rows not built yet and the fault `tx_shunt_body_to_vss`. The README's results table is written from this run (`make readme`).
+
+### Rows at each corner
+
+| row | tt | ss_hot | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| `tx_il` (dB, 2.45 GHz) | 0.502 | 0.635 | 0.506 | 0.566 | at most 1.5 |
+| `rx_il` (dB, 2.45 GHz) | 0.740 | 0.938 | 0.741 | 0.839 | at most 1.8 |
+| `isolation` ant to rx in Tx (dB) | 44.06 | 41.16 | 43.79 | 43.11 | at least 25 |
+| `compression` at 12 dBm (dB) | 0.0106 | 0.0180 | 0.0124 | 0.0132 | at most 1 |
+| `turnaround_to_tx` (ns) | 166.5 | 171.4 | 169.4 | 166.1 | at most 250 |
+| `turnaround_to_rx` (ns) | 170.2 | 176.7 | 174.3 | 167.3 | at most 250 |
+| `function` errors | 0 | 0 | 0 | 0 | 0 |
+| `body_follow_txser` (V) | 0.073 | 0.069 | 0.068 | 0.082 | at most 0.5 |
+| `body_follow_txser_negative` (V) | -0.059 | -0.050 | -0.055 | -0.064 | at least -0.5 |
+| `body_follow_txsh` (V) | 0.277 | 0.268 | 0.269 | 0.290 | at most 0.5 |
+| `body_follow_rxser` (V) | 0.261 | 0.247 | 0.254 | 0.268 | at most 0.5 |
+
+`idle_current` is bound at tt only: 0.0032 uA in transmit and in receive and 0.0029 uA in isolate, averaged over 400 ns with the clock stopped, and `idle_state` found every control net on its rail in the three runs. `compression_mismatch` over 10 samples at tt: 0.0106 to 0.0107 dB.
+
+### Time
+
+Each `compression` run took about 180 s, each `function` run about 160 s, each `turnaround` run about 100 s and `idle` 7 s, from deck written to log closed. The 14 `compression` runs (four corners and ten samples) set the length of the `spec` check.
+
+### Faults
+
+| fault | aimed at | result |
+|---|---|---|
+| `tx_shunt_body_resistor_to_vdd` | `spec:body_follow_txsh` | caught: 0.616 to 0.841 V at all four corners |
+| `seq_no_dwell` | `spec:function_tt` | caught: 6 errors at tt |
+| `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught: the patch changes the schematic alone, so the drawn core no longer matches it and every run reports no value; a listed miss |
+
+## Drawn core alone
+
+`signoff run signoff/switch_core.toml`, 07:37 UTC, took 40 s and ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched (38 devices and 9 ports), extraction with 1863 fF of wiring, `switch_core.area_um2` 9581.9, and the layout fault `tx_shunt_island_to_vss` caught by `lvs`. The core's own row, `core_tx_il`, the transmit loss of the core with its straps and its control pins on 200 ohm, read 0.486 dB at tt, 0.618 dB at ss_hot and 0.552 dB at ff_hot against the project's bound of 1.5 dB. That configuration simulates signoff's own extraction, finger by finger.
+
+## Crossings of the ranges on the extracted core, 2026-12-23
+
+`make crossings` (`signoff sim records/crossings.toml`, one bench at a time), started 07:56 UTC on the extracted core. Not a sign-off: the figures were read one by one against the limits. `turnaround` was not run at these corners.
+
+| figure | ss_cold_1v98 (ss, 1.98 V, -40 C, res and cap high) | ff_hot_1v62 (ff, 1.62 V, 85 C, res and cap low) | ss_hot_res_low (ss, 1.62 V, 85 C, res and cap low) | limit |
+|---|---|---|---|---|
+| `tx_il_db` | 0.452 | 0.615 | 0.644 | at most 1.5 |
+| `rx_il_db` | 0.660 | 0.915 | 0.954 | at most 1.8 |
+| `iso_ant_rx_db` | 44.94 | 42.40 | 41.57 | at least 25 |
+| `compression_db` | 0.0076 | 0.0168 | 0.0182 | at most 1 |
+| worst share in `tx_shunt` | 0.350 | 0.342 | 0.342 | |
+| worst share in `rx_series` | 0.341 | 0.350 | 0.349 | |
+| `txsh_worst_body_forward_v` | 0.268 | 0.291 | 0.277 | at most 0.5 |
+| `rxser_worst_body_forward_v` | 0.255 | 0.266 | 0.253 | at most 0.5 |
+| `txser_body_error_v` (high, low) | 0.067, -0.056 | 0.083, -0.063 | 0.068, -0.051 | within 0.5 |
+| `function` errors, overlap | 0, 0 ns | 0, 0 ns | 0, 0 ns | 0 |
+| `function` shortest break to make (ns) | 62.64 | 62.64 | 62.69 | at least the dwell |
+| `idle_ua` (Tx, Rx, isolate) | 0.0007, 0.0006, 0.0004 | 0.375, 0.375, 0.375 | 0.0060, 0.0060, 0.0058 | at most 1 (bound at tt) |
+| `idle_state_errors` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 |
+
+Every figure is inside its limit. The idle current at ff_hot_1v62 is junction and cell leakage of fast devices at 85 C.
+
+## A transmitter still driving through the turn to receive, on the extracted core
+
+`make pa-driving` (`signoff sim records/pa_driving.toml pa_driving`), started 07:50 UTC on the extracted core. Not a sign-off: the specification has no row for this case, and its figures were read against the review's concern (R6 in `doc/design_review.rst`), that the off `tx_series` device must not see a swing that turns it on.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| peak at `tx` in transmit (V) | 1.292 | 1.311 | 1.292 | 1.303 |
+| peak at `tx` in receive, PA still on (V) | 0.360 | 0.475 | 0.361 | 0.421 |
+| peak at `ant` in receive (mV) | 18.9 | 26.2 | 19.4 | 21.2 |
+| peak at `rx` in receive (mV) | 17.3 | 23.0 | 17.8 | 19.0 |
+| peak at `rx` in isolate (mV) | 14.0 | 12.7 | 14.0 | 13.4 |
+
+The on `tx_shunt` stack holds `tx` to 0.48 V at most, so the off `tx_series` device stays off. What reaches `rx` in isolate and receive is set by the model of the straps, not by the switch. `core_straps` puts one 0.359 ohm in the ground return that both shunt arms share, so the PA's current of about 35 mA peak through the on `tx_shunt` lifts the ground of the on `rx_shunt` by about 12.6 mV (a waveform rerun of the tt deck, read by hand). The drawn straps of the two shunt arms reach the `vss` label apart, so the figure overstates the coupling; the schematic of the first cut, with no shared strap, gave 58 to 113 uV. The 52 fF that the layout adds between `tx` and `ant` across the off `tx_series` doubles the peak at `ant` in receive against the first cut.
+
+## Core with the kit's well junctions
+
+`make junctions` stands in for signoff on the netlist with the kit's well junctions added (`build/extracted/switch_core_junctions.spice`), which signoff refuses as an extraction (`doc/failures.md`). Its benches were run one at a time, `signoff sim records/core_junctions.toml BENCH`, between 07:33 and 08:05 UTC. Not a sign-off: the figures were read against the rows.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| `tx_il_db` | 0.519 | 0.660 | 0.525 | 0.575 | at most 1.5 |
+| `rx_il_db` | 0.767 | 0.969 | 0.771 | 0.854 | at most 1.8 |
+| `iso_ant_rx_db` | 43.66 | 40.82 | 43.25 | 42.80 | at least 25 |
+| `to_tx_ns` | 166.5 | 171.8 | 169.4 | 166.1 | at most 250 |
+| `to_rx_ns` | 169.8 | 175.9 | 174.3 | 167.8 | at most 250 |
+| `function` errors | 0 | 0 | 0 | 0 | 0 |
+
+`compression` and its body rows did not run on this netlist: the 12 dBm run stops with "timestep too small" about 80 ps in, at every corner and sample (`doc/failures.md`). `idle` stopped the same way at 170 ns in its transmit run at tt. The junctions add 0.02 to 0.03 dB of loss and take 0.3 to 0.4 dB from the isolation against the signed-off netlist.
+
+## First cut on the schematic
+
+The sections below come from the schematic of the first cut, with the well junctions as kit diodes, wire-load capacitors, and estimated strap resistance inside the arms. They are superseded by the runs above and kept as the reference that the extracted figures are compared with in `doc/design_notes.md`.
+
+
+### Full sign-off run on the schematic, 2026-12-23
 
 `signoff run signoff/gleam_antenna.toml` (signoff 1.6c) on 8 cores, on the schematic, started 04:16 UTC on the tree of commit 91380bd with the changes of the next commit applied (each bench on its solver, `compression` with 0.1 ps steps, docs); no cell, bench, measurement or configuration differed from that commit. The `spec` check took 1135 s and the `faults` check 409 s. Its verdict was SIGNOFF OPEN: what failed is on the pending list (the rows not built yet and the fault `tx_shunt_body_to_vss`).
 
 Three earlier full runs that day are superseded: one at 00:08 UTC (commit 9ef7053, the default solver for every bench and 4 ps steps in `compression`); one at 02:16 UTC with KLU for every bench and 4 ps steps, whose `faults` check could not run `tx_shunt_island_to_vss` (`doc/failures.md`); and one at 03:38 UTC with KLU for every bench but `compression`, which ran as committed, whose figures equal this run's except the times of `turnaround` and `function` (within 0.8 ns) and whose faults gave the same results. The verdict of the committed tree is that of the CI run below.
 
-### Rows at each corner
+#### Rows at each corner
 
 | row | tt | ss_hot | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -30,11 +124,11 @@ Three earlier full runs that day are superseded: one at 00:08 UTC (commit 9ef705
 
 `body_follow_txsh` at ss_hot, 0.408 V against the project's own bound of 0.5 V, is the row with the least margin. A step study (`doc/failures.md`) puts the step error of the body figures at about 0.015 V.
 
-### Time
+#### Time
 
 The longest bench was `turnaround` at ff_hot, 863 s from deck written to figures read; the next were `idle` at tt (549 s) and `function` at ff_hot (444 s). Each `compression` run took about 145 s. `signoff` runs the benches side by side on the 8 cores, so the `spec` check took little more than the longest bench and the wait for a free core.
 
-### Faults
+#### Faults
 
 | fault | aimed at | result |
 |---|---|---|
@@ -42,11 +136,11 @@ The longest bench was `turnaround` at ff_hot, 863 s from deck written to figures
 | `tx_shunt_island_to_vss` | `spec:body_follow_txsh` | caught: 1.249 to 1.272 V at all four corners |
 | `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not counted: no value at ff_hot (no operating point with either solver, `doc/failures.md`); the row fails at tt, ss_hot and ss_cold with 1.167 to 1.182 V; a listed miss |
 
-## CI run of commit 9a8ceca, 2026-12-23
+### CI run of commit 9a8ceca, 2026-12-23
 
 `.ci/run` on a clean clone of commit 9a8ceca with `../shared` beside it and an empty `HOME`, started 04:42 UTC on 8 cores: apt packages, the Python environment and the sequencer built from source, 122 tests passed, then `signoff run signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 1016 s, `faults` 382 s), exit 0. The whole of `.ci/run` took 1434 s. Every figure equalled the full run above to the printed digits; the longest bench was `turnaround` at ff_hot (775 s). This is the verdict of that commit: not signed off, with what fails on `signoff/pending`.
 
-## Crossings of the ranges, 2026-12-23
+### Crossings of the ranges on the schematic, 2026-12-23
 
 `make crossings` (`signoff sim records/crossings.toml`, one bench at a time) on the schematic. `tx_sparams`, `rx_sparams`, `compression` and `idle` come from the run started 03:52 UTC, in which the configuration named KLU as the solver and `compression` selected the default solver and 0.1 ps steps in its deck; that is the solver each of the four benches runs on as committed. `function` comes from the run started 00:55 UTC on the tree of commit 91380bd, in which `function` and its configuration were as committed; the `function` run of 03:52 had KLU as the configuration's solver and stopped at ff_hot_1v62 (`doc/failures.md`), and was not repeated with the default solver. Not a sign-off: the figures were read one by one against the limits. `turnaround` was not run at these corners.
 
@@ -67,7 +161,7 @@ The longest bench was `turnaround` at ff_hot, 863 s from deck written to figures
 
 Every figure is inside its limit. Low resistors against slow devices (ss_hot_res_low) give the highest loss and the most uneven stacks, because the lower gate and body resistors load the off devices more, but its loss is within 0.04 dB of ss_hot. The idle current at ff_hot_1v62, about half of the limit that binds at tt, is junction and cell leakage of fast devices at 85 C.
 
-## A transmitter still driving through the turn to receive
+### A transmitter still driving through the turn to receive, on the schematic
 
 `make pa-driving` (`signoff sim records/pa_driving.toml pa_driving`), started 00:45 UTC on 2026-12-23 on the tree of commit 9ef7053 with later changes uncommitted, on the schematic; `pa_driving` and its configuration were as committed. A run with KLU as the solver (04:02 UTC) agreed within 0.01 V at `tx` and 7 uV at `rx` in isolate. The whole circuit with the sequencer turns from transmit to receive while a 50 ohm source keeps driving 12 dBm available into `tx` through the mode edge and after it, as from a power amplifier switched off late. Not a sign-off: the specification has no row for this case, and its figures were read against the review's concern (R6 in `doc/design_review.rst`), that the off `tx_series` device must not see a swing that turns it on.
 
