@@ -32,12 +32,11 @@ this tree, or says that it is not built yet.
        nodes, so the top device takes about half of the swing.
      - high
      - Kit MIM capacitors across the top and middle device of each stack, and
-       drain-source resistors that hold the inner nodes at 0 V DC. In the
-       recorded full run (``doc/records.md``) the worst share is 0.37 to 0.39
-       in ``tx_shunt`` and 0.39 to 0.41 in ``rx_series`` over the four
-       corners, and up to 0.42 and 0.43 at the crossings, so the 0.38 target
-       of the plan is not reached everywhere. Compression stays below
-       0.03 dB and the forward body bias at most 0.42 V.
+       drain-source resistors that hold the inner nodes at 0 V DC. On the
+       extracted core (``doc/records.md``) the worst share is at most 0.35
+       over the four corners and the crossings, and 0.37 with the kit's well
+       junctions added. Compression stays below 0.02 dB and the forward body
+       bias at most 0.34 V.
      - ``compression`` prints the shares at every corner; ``make crossings``
        ran it at the crossings of the ranges (``doc/records.md``).
    * - R3
@@ -76,8 +75,9 @@ this tree, or says that it is not built yet.
        loss past its allowance.
      - medium
      - Resistors sized for wRC of at least 40 with the off-state
-       capacitance. The estimated strap and contact resistance is placed in
-       series in every arm of the schematic (see S1).
+       capacitance. The strap and contact resistance that the layout script
+       computes is placed in series with the ports of the extracted core
+       (see S1).
      - ``tx_sparams`` and ``rx_sparams`` at every corner.
    * - R8
      - The model had no shunt-loss term, so its loss could miss the
@@ -103,13 +103,14 @@ this tree, or says that it is not built yet.
        the strap and contact resistance was in no figure (an extracted Rx loss
        of 1.72 dB would pass although 1.89 dB is lost).
      - medium
-     - The arms carry the estimated strap and contact resistance as series
-       resistors (1.16 ohm in ``tx_series``, 2 ohm in ``rx_series``, 1 ohm in
-       each shunt arm), so the printed loss contains it. Once the core is
-       drawn the values must be recomputed from the drawn geometry and kept
-       in series with the extracted arms.
-     - ``tx_sparams`` and ``rx_sparams``; the recomputation from the layout
-       is listed in ``signoff/pending`` with the layout.
+     - The layout script computes each strap's resistance from its drawn
+       length, width and contact arrays. ``cells/core_straps.spice`` puts the
+       largest figure of each port in series with that port of the extracted
+       core in every bench (0.41 ohm in each path), so the printed loss
+       contains it.
+     - ``tests/test_core_straps.py`` holds the netlist's values to the
+       figures that the layout script prints; ``tx_sparams`` and
+       ``rx_sparams`` at every corner.
 
 Layout and model plan
 ---------------------

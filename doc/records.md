@@ -21,6 +21,8 @@ The figures of the first four sections come from the drawn core, extracted by Ma
 | `body_follow_txser_negative` (V) | -0.059 | -0.050 | -0.055 | -0.064 | at least -0.5 |
 | `body_follow_txsh` (V) | 0.277 | 0.268 | 0.269 | 0.290 | at most 0.5 |
 | `body_follow_rxser` (V) | 0.261 | 0.247 | 0.254 | 0.268 | at most 0.5 |
+| worst share in `tx_shunt` | 0.343 | 0.350 | 0.350 | 0.342 | |
+| worst share in `rx_series` | 0.342 | 0.342 | 0.342 | 0.350 | |
 
 `idle_current` is bound at tt only: 0.0032 uA in transmit and in receive and 0.0029 uA in isolate, averaged over 400 ns with the clock stopped, and `idle_state` found every control net on its rail in the three runs. `compression_mismatch` over 10 samples at tt: 0.0106 to 0.0107 dB.
 
@@ -78,18 +80,24 @@ The on `tx_shunt` stack holds `tx` to 0.48 V at most, so the off `tx_series` dev
 
 ## Core with the kit's well junctions
 
-`make junctions` stands in for signoff on the netlist with the kit's well junctions added (`build/extracted/switch_core_junctions.spice`), which signoff refuses as an extraction (`doc/failures.md`). Its benches were run one at a time, `signoff sim records/core_junctions.toml BENCH`, between 07:33 and 08:05 UTC. Not a sign-off: the figures were read against the rows.
+`make junctions` stands in for signoff on the netlist with the kit's well junctions added (`build/extracted/switch_core_junctions.spice`), which signoff refuses as an extraction (`doc/failures.md`). Its benches were run one at a time, `signoff sim records/core_junctions.toml BENCH`, between 08:30 and 08:50 UTC, with the kit's junction models less their series resistance (`doc/failures.md`). Not a sign-off: the figures were read against the rows.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| `tx_il_db` | 0.519 | 0.660 | 0.525 | 0.575 | at most 1.5 |
-| `rx_il_db` | 0.767 | 0.969 | 0.771 | 0.854 | at most 1.8 |
-| `iso_ant_rx_db` | 43.66 | 40.82 | 43.25 | 42.80 | at least 25 |
-| `to_tx_ns` | 166.5 | 171.8 | 169.4 | 166.1 | at most 250 |
-| `to_rx_ns` | 169.8 | 175.9 | 174.3 | 167.8 | at most 250 |
+| `tx_il_db` | 0.517 | 0.657 | 0.526 | 0.575 | at most 1.5 |
+| `rx_il_db` | 0.761 | 0.964 | 0.766 | 0.854 | at most 1.8 |
+| `iso_ant_rx_db` | 43.61 | 40.79 | 43.25 | 42.95 | at least 25 |
+| `compression_db` | 0.0109 | 0.0185 | 0.0127 | 0.0135 | at most 1 |
+| worst share in `tx_shunt` | 0.354 | 0.350 | 0.348 | 0.360 | |
+| worst share in `rx_series` | 0.364 | 0.360 | 0.358 | 0.369 | |
+| `body_follow_txsh` (V) | 0.340 | 0.336 | 0.337 | 0.344 | at most 0.5 |
+| `body_follow_rxser` (V) | 0.318 | 0.309 | 0.317 | 0.317 | at most 0.5 |
+| `body_follow_txser` (high, low, V) | 0.120, -0.108 | 0.119, -0.103 | 0.121, -0.105 | 0.123, -0.106 | within 0.5 |
+| `to_tx_ns` | 166.5 | 171.4 | 169.4 | 166.1 | at most 250 |
+| `to_rx_ns` | 170.2 | 176.7 | 174.3 | 167.8 | at most 250 |
 | `function` errors | 0 | 0 | 0 | 0 | 0 |
 
-`compression` and its body rows did not run on this netlist: the 12 dBm run stops with "timestep too small" about 80 ps in, at every corner and sample (`doc/failures.md`). `idle` stopped the same way at 170 ns in its transmit run at tt. The junctions add 0.02 to 0.03 dB of loss and take 0.3 to 0.4 dB from the isolation against the signed-off netlist.
+`compression_mismatch` over 10 samples at tt: 0.0109 dB at most. `idle_current` at tt: 0.0032 uA in transmit and in receive and 0.0030 uA in isolate, with every control net on its rail. Every figure is inside its limit. Against the signed-off netlist the junctions add 0.009 to 0.026 dB of loss, take 0.16 to 0.54 dB from the isolation, give the worst stacked device 0.01 to 0.02 more of the swing and raise the forward body bias by about 0.05 to 0.07 V, because the kit's junction loads the islands more than Magic's linear capacitance.
 
 ## First cut on the schematic
 
