@@ -165,7 +165,8 @@ the same way, against the built first cut and the sign-off tool's own help.
        made a transient about fifty times slower, so parallel fingers are
        merged in the simulated netlist. The two configurations run side by
        side.
-     - The time of every CI run, recorded in ``doc/records.md``.
+     - The time of every CI run, recorded in ``doc/records.md`` (919 s for
+       the first tree with the drawn core).
    * - L5
      - Magic extracts no well junction diodes, only a linear 0.12 fF/um2, so
        a ``tx_shunt`` island carries about a third of the kit's junction.

@@ -99,7 +99,7 @@ The rows not yet built (the model, the sequencer's own bench and flow) and every
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN, so gleam-antenna is not signed off.
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN on `signoff/gleam_antenna.toml` and SIGNOFF PASS on `signoff/switch_core.toml`, so gleam-antenna is not signed off. CI's run of the same tree took 919 s (`doc/records.md`).
 
 ## Use
 

@@ -38,6 +38,19 @@ Each `compression` run took about 180 s, each `function` run about 160 s, each `
 | `seq_no_dwell` | `spec:function_tt` | caught: 6 errors at tt |
 | `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught: the patch changes the schematic alone, so the drawn core no longer matches it and every run reports no value; a listed miss |
 
+### CI run of commit 4278105
+
+`.ci/run` on a clean clone of commit 4278105 with `../shared` beside it, an empty `HOME` and `CI=true`, started 08:45 UTC on 8 cores, took 919 s and exited 0. It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 166 tests, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 487 s, `faults` 343 s) with every figure equal to the full run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. This is the verdict of that commit: not signed off, with what fails on `signoff/pending`.
+
+### Where idle and turnaround spent their time
+
+The recorded CI run of the first cut carried about 7000 CPU-seconds, with `idle` at 549 s and `turnaround` at 775 to 863 s per corner. Both were traced on the schematic of the first cut at tt, with ngspice's own counts (`option acct`, `rusage`), before anything was changed.
+
+- `idle` spent its time in failed Newton iterations: 16,835 time points and 549,733 iterations in its transmit run (304 s), about 33 iterations a point, with a quarter of the points rejected and the step held near 34 ps after the clock had stopped. The default solver needed 2,152 iterations for the first 400 ns, KLU without the sequencer 1,231, and KLU without the arms' junction diodes 2,953 for the whole 800 ns. The cost came from KLU, the junction diodes and the kit cells together. On the extracted core, which has no junction diodes, `idle` takes about 7 s for all three of its runs.
+- `turnaround` converged normally at 3.1 to 3.6 iterations a point, and 98.6% of its steps sat at the 20 ps maximum, about 32,260 points a run, 45% of them before the mode edge. Each iteration cost about 0.7 ms against 0.09 ms without the sequencer, whose kit cells take the circuit from 221 to 1,600 equations and from 24 to 283 transistors. The committed deck measured about 161 s per corner alone, a fifth of the recorded time, and the rest was not simulation work; it was not traced further.
+
+`turnaround` now places the mode edge three clocks after the first mode is made, ends 352.75 ns after the edge as before, and steps at 30 ps (13.6 points a cycle), which cuts its points by 40%. Against 20 ps steps over the full length, the settling times moved by one RF cycle at most and the final gains read 0.004 to 0.007 dB lower, at tt and ss_hot on the schematic and on the extracted core.
+
 ## Drawn core alone
 
 `signoff run signoff/switch_core.toml`, 07:37 UTC, took 40 s and ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched (38 devices and 9 ports), extraction with 1863 fF of wiring, `switch_core.area_um2` 9581.9, and the layout fault `tx_shunt_island_to_vss` caught by `lvs`. The core's own row, `core_tx_il`, the transmit loss of the core with its straps and its control pins on 200 ohm, read 0.486 dB at tt, 0.618 dB at ss_hot and 0.552 dB at ff_hot against the project's bound of 1.5 dB. That configuration simulates signoff's own extraction, finger by finger.
