@@ -14,10 +14,10 @@ MODELS = {"pw2dn": "sky130_fd_pr__model__parasitic__diode_pw2dn",
           "ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn"}
 
 
-def run(tmp_path, netlist, report):
+def run(tmp_path, netlist, report, *options):
     output = tmp_path / "out.spice"
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(netlist), str(report), "-o", str(output)],
+        [sys.executable, str(SCRIPT), str(netlist), str(report), "-o", str(output), *options],
         capture_output=True, text=True)
     return result, output
 
@@ -106,14 +106,6 @@ def test_report_without_junctions_fails(tmp_path):
     assert result.returncode == 1 and "no junction lines" in result.stderr
 
 
-def test_missing_cell_fails(tmp_path):
-    netlist = tmp_path / "other.spice"
-    netlist.write_text((CASES / "junctions_magic.spice").read_text()
-                       .replace("switch_core", "other_core"))
-    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
-    assert result.returncode == 1 and "no subcircuit switch_core" in result.stderr
-
-
 def test_magic_capacitance_above_kit_adds_nothing(tmp_path):
     # Magic's linear capacitance above the junction: no diode, and the excess is printed
     netlist = tmp_path / "large.spice"
@@ -126,11 +118,17 @@ def test_magic_capacitance_above_kit_adds_nothing(tmp_path):
     assert "scale 0.0000" in line and all(15 < error < 25 for error in errors), line
 
 
-def test_magic_capacitance_far_above_kit_fails(tmp_path):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace("22.08f", "220f"))
-    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
-    assert result.returncode == 1 and "more than twice" in result.stderr
+@pytest.mark.parametrize("change, message", [
+    (("switch_core", "other_core"), "no subcircuit switch_core"),
+    (("22.08f", "220f"), "more than twice"),
+    ((" w=5 l=0.3", " l=0.3"), "no w or l"),
+])
+def test_bad_netlist_fails(tmp_path, change, message):
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace(*change))
+    result, output = run(tmp_path, netlist, CASES / "junctions.report")
+    assert result.returncode == 1 and message in result.stderr
+    assert not output.exists()
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -139,11 +137,9 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_probe_view_names_nets_as_the_schematic(tmp_path):
-    output, probe = tmp_path / "out.spice", tmp_path / "probe.spice"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
-         str(CASES / "junctions.report"), "-o", str(output), "--probe-output", str(probe),
-         "--instances", "xtxser"], capture_output=True, text=True)
+    probe = tmp_path / "probe.spice"
+    result, output = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report",
+                         "--probe-output", str(probe), "--instances", "xtxser")
     assert result.returncode == 0, result.stderr
     text = probe.read_text()
     assert "X0 tx g1 ant xtxser.b1 sky130_fd_pr__nfet_01v8" in text
@@ -154,11 +150,9 @@ def test_probe_view_names_nets_as_the_schematic(tmp_path):
 
 
 def test_parallel_fingers_merge(tmp_path):
-    output, merged = tmp_path / "out.spice", tmp_path / "merged.spice"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
-         str(CASES / "junctions.report"), "-o", str(output), "--merged-output", str(merged)],
-        capture_output=True, text=True)
+    merged = tmp_path / "merged.spice"
+    result, output = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report",
+                         "--merged-output", str(merged))
     assert result.returncode == 0, result.stderr
     devices = [line for line in merged.read_text().splitlines() if "nfet" in line]
     # X2 has drain and source the other way round, so its ad and as swap into X0's
@@ -172,19 +166,10 @@ def test_parallel_fingers_merge(tmp_path):
     assert output.read_text().count("nf=2") == 1
 
 
-def test_transistor_without_width_fails(tmp_path):
-    netlist = tmp_path / "nowidth.spice"
-    netlist.write_text((CASES / "junctions_magic.spice").read_text().replace(" w=5 l=0.3", " l=0.3"))
-    result, _ = run(tmp_path, netlist, CASES / "junctions.report")
-    assert result.returncode == 1 and "no w or l" in result.stderr
-
-
 def test_junction_models_drop_only_the_series_resistance(tmp_path):
-    output, models = tmp_path / "out.spice", tmp_path / "models.spice"
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
-         str(CASES / "junctions.report"), "-o", str(output), "--models-output", str(models)],
-        capture_output=True, text=True)
+    models = tmp_path / "models.spice"
+    result, output = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report",
+                         "--models-output", str(models))
     assert result.returncode == 0, result.stderr
     text = models.read_text()
     kit = Path(LIBRARY).parent / "continuous" / "models_diodes.spice"
@@ -203,9 +188,7 @@ def test_junction_models_drop_only_the_series_resistance(tmp_path):
 
 
 def test_junction_models_need_the_kit(tmp_path):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / "junctions_magic.spice"),
-         str(CASES / "junctions.report"), "-o", str(tmp_path / "out.spice"),
-         "--models-output", str(tmp_path / "models.spice"), "--pdk-root", str(tmp_path / "nokit")],
-        capture_output=True, text=True)
+    result, _ = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report",
+                    "--models-output", str(tmp_path / "models.spice"),
+                    "--pdk-root", str(tmp_path / "nokit"))
     assert result.returncode == 1 and "no kit diode models" in result.stderr
