@@ -42,17 +42,15 @@ def sparams(runs, out, label):
     figure.savefig(out, dpi=90)
 
 
-def envelope(path, column):
-    record = waveform.read(path, ("mode", column))
+def envelope(record):
     time = record["time"]
     period = 1 / TONE
     starts = np.arange(time[0], time[-1] - period, period)
-    amplitude = waveform.cycle_amplitudes(time, record[column], TONE, starts[0], len(starts))
+    amplitude = waveform.cycle_amplitudes(time, record["out"], TONE, starts[0], len(starts))
     return starts + period, amplitude
 
 
-def mode_edge(path):
-    record = waveform.read(path, ("mode", "out"))
+def mode_edge(path, record):
     high = record["mode"] > (record["mode"].max() + record["mode"].min()) / 2
     changes = np.flatnonzero(high[1:] != high[:-1])
     if len(changes) != 1:
@@ -62,18 +60,19 @@ def mode_edge(path):
 
 def turnaround(runs, out, label, corner):
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    edges = []
+    edges = set()
     for name, title in (("to_tx", "Rx to Tx, ant"), ("to_rx", "Tx to Rx, rx")):
         path = os.path.join(runs, "turnaround", corner, name + ".dat")
-        time, amplitude = envelope(path, "out")
+        record = waveform.read(path, ("mode", "out"))
+        time, amplitude = envelope(record)
         gain = 20 * np.log10(np.maximum(2 * amplitude / 0.2, 1e-6))
         axis.plot(time * 1e9, gain, label=title)
-        edges.append(mode_edge(path) * 1e9)
-    for edge in sorted(set(round(edge, 2) for edge in edges)):
+        edges.add(round(mode_edge(path, record) * 1e9, 2))
+    for edge in sorted(edges):
         axis.axvline(edge, color="grey", linewidth=0.5)
     axis.set(xlabel="time (ns)", ylabel="gain per RF cycle (dB)", ylim=(-60, 2))
     axis.legend(fontsize=7)
-    marks = " and ".join(f"{edge:.2f}" for edge in sorted(set(round(edge, 2) for edge in edges)))
+    marks = " and ".join(f"{edge:.2f}" for edge in sorted(edges))
     figure.suptitle(f"extracted core, {label}, {corner}, mode edge at {marks} ns;\n"
                     "written by scripts/datasheet_plots.py", fontsize=8)
     figure.tight_layout()
