@@ -85,7 +85,7 @@ Figures of the signoff run of 2026-12-23 08:00 UTC, worst over its corners and s
 
 ![drawn core](doc/switch_core.png)
 
-The drawn core is 145.4 x 65.9 um (9582 um2). It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in `signoff run signoff/switch_core.toml`, whose own row holds the transmit loss of the core alone, its control pins on 200 ohm, at tt, ss_hot and ff_hot.
+The drawn core is 145.4 x 65.9 um (9582 um2). It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in `signoff run signoff/switch_core.toml` (the runs recorded in `doc/records.md`), whose own row holds the transmit loss of the core alone, its control pins on 200 ohm, at tt, ss_hot and ff_hot.
 
 The rows are signed off on Magic's linear well capacitance, because signoff refuses an extracted netlist that carries the kit's well junction diodes. A run on the core with those junctions added stands in (`records/core_junctions.toml`), and its figures are in `doc/records.md`.
 

@@ -74,11 +74,11 @@ The extraction is capacitance only, so the layout script computes each strap's r
 
 ## Extracted core
 
-Every bench simulates the drawn core, never its schematic. signoff extracts the GDS with Magic and matches it to `cells/switch_core.spice`. Magic writes every gate finger as its own transistor, 500 in all, and a transient of the core then runs about fifty times slower than with one device of many fingers (1 ns of `compression` took 32 s). `make core-netlist` therefore merges parallel fingers as netgen does for LVS (`scripts/core_junctions.py`, into `build/extracted/switch_core_merged.spice`), and that netlist, with all of Magic's capacitors, is the one that the configurations name as `extracted`. At tt the merged netlist reads 0.012 dB more loss in both modes than the finger-by-finger one (`tx_il` 0.502 against 0.490 dB, `rx_il` 0.740 against 0.727 dB) and isolation within 0.03 dB.
+Every bench simulates the drawn core, never its schematic. signoff extracts the GDS with Magic and matches it to `cells/switch_core.spice`. Magic writes every gate finger as its own transistor, 500 in all, and a transient of the core then runs about fifty times slower than with one device of many fingers (1 ns of the `compression` deck of the extracted core, run by hand at tt outside signoff, took 32 s). `make core-netlist` therefore merges parallel fingers as netgen does for LVS (`scripts/core_junctions.py`, into `build/extracted/switch_core_merged.spice`), and that netlist, with all of Magic's capacitors, is the one that the configurations name as `extracted`. At tt the merged netlist reads 0.012 dB more loss in both modes than the finger-by-finger one (`tx_il` 0.502 against 0.490 dB, `rx_il` 0.740 against 0.727 dB) and isolation within 0.03 dB, from `signoff sim signoff/gleam_antenna.toml tx_sparams --corner tt` and the same for `rx_sparams`, run on each extracted netlist between 07:20 and 07:25 UTC on 2026-12-23.
 
-Magic extracts the p-well to deep n-well and deep n-well to substrate junctions as a linear 0.12 fF/um2, with no diode. The schematic that LVS reads has no well diodes for that reason. `scripts/core_junctions.py` also writes the netlist with the kit's `pw2dn` and `ps2dn` junctions added from the drawn areas, scaled so that diode and Magic's capacitance together match the kit's junction within 1.4% at 1.62 and 1.98 V. For the deep n-wells of `tx_shunt` and `rx_series`, Magic's linear capacitance (147 and 185 fF) already exceeds the kit's junction (126 to 121 and 151 to 144 fF), so nothing is added there. The added diodes use the kit's two junction subcircuits written again without their series resistance, which the kit gives in units that leave about 1e-11 ohm and stop every transient of the core (`doc/failures.md`). signoff refuses a netlist with added diodes as an extraction of the cell, so the rows are signed off on Magic's capacitance alone, and a recorded run of every bench on the netlist with the junctions stands in (`make junctions`, `doc/records.md`). Both open items are listed in `signoff/pending`.
+Magic extracts the p-well to deep n-well and deep n-well to substrate junctions as a linear 0.12 fF/um2, with no diode. The schematic that LVS reads has no well diodes for that reason. `scripts/core_junctions.py` also writes the netlist with the kit's `pw2dn` and `ps2dn` junctions added from the drawn areas, scaled so that diode and Magic's capacitance together match the kit's junction within 1.4% at 1.62 and 1.98 V at tt, as `make core-netlist` prints it. For the deep n-wells of `tx_shunt` and `rx_series`, Magic's linear capacitance (147 and 185 fF) already exceeds the kit's junction (126 to 121 and 151 to 144 fF), so nothing is added there. The added diodes use the kit's two junction subcircuits written again without their series resistance, which the kit gives in units that leave about 1e-11 ohm and stop every transient of the core (`doc/failures.md`). signoff refuses a netlist with added diodes as an extraction of the cell, so the rows are signed off on Magic's capacitance alone, and a recorded run of every bench on the netlist with the junctions stands in (`make junctions`, `doc/records.md`). Both open items are listed in `signoff/pending`.
 
-Without its well diodes the schematic no longer divides the stacks as the drawn core does. At tt the schematic gives the bottom `tx_shunt` device 0.43 of the swing, because the balancing capacitors were sized against the junctions, while the extracted core gives 0.33 to 0.34 to every device. Only the extracted figures are quoted.
+Without its well diodes the schematic no longer divides the stacks as the drawn core does. At tt the schematic gives the bottom `tx_shunt` device 0.43 of the swing (`signoff sim signoff/gleam_antenna.toml compression --corner tt` at 07:05 UTC, before the configuration named the layout, on the schematic with the new cells), because the balancing capacitors were sized against the junctions, while the extracted core gives 0.33 to 0.34 to every device in the full run of 08:00 UTC. Only the extracted figures are quoted.
 
 ## Stack division
 

@@ -40,7 +40,7 @@ Each `compression` run took about 180 s, each `function` run about 160 s, each `
 
 ### CI run of commit 4278105
 
-`.ci/run` on a clean clone of commit 4278105 with `../shared` beside it, an empty `HOME` and `CI=true`, started 08:45 UTC on 8 cores, took 919 s and exited 0. It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 166 tests, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 487 s, `faults` 343 s) with every figure equal to the full run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. This is the verdict of that commit: not signed off, with what fails on `signoff/pending`. Commit a3ea8aa, which changes tests alone, passed `.ci/run` the same way on a clean clone at 09:04 UTC in 939 s (166 tests, the same figures and verdicts).
+`.ci/run` on a clean clone of commit 4278105 with `../shared` beside it, an empty `HOME` and `CI=true`, started 08:45 UTC on 8 cores, took 919 s and exited 0. It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 166 tests, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 487 s, `faults` 343 s) with every figure equal to the full run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. This is the verdict of that commit: not signed off, with what fails on `signoff/pending`. Commit a3ea8aa, which changes tests alone, passed `.ci/run` the same way on a clean clone at 09:04 UTC in 939 s (166 tests, the same figures and verdicts). Commit fe1d34d, which changes the plot script alone, passed it again at 09:34 UTC in 967 s, with the same figures and verdicts.
 
 ### Where idle and turnaround spent their time
 
