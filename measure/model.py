@@ -1,0 +1,474 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, main, one_line, run_folder
+
+ROOT = Path(__file__).resolve().parents[1]
+Z0 = 50.0
+CENTER = 2.45e9
+BAND = np.linspace(2.40e9, 2.50e9, 11)
+LEVELS = 19
+DRIVER_OHMS = 200
+
+# port numbers of the decks, from zero
+ANT, TX, RX = 0, 1, 2
+NODE_NAMES = ("ant", "tx", "rx")
+
+# arms in the model's order, with the nodes that each joins (a shunt arm joins one node to vss)
+ARMS = ("txser", "txsh", "rxser", "rxsh")
+SERIES = {"txser": (TX, ANT), "rxser": (ANT, RX)}
+SHUNT = {"txsh": TX, "rxsh": RX}
+GATES = {
+    "txser": ["xtxser_g1"],
+    "txsh": ["xtxsh_g1", "xtxsh_g2", "xtxsh_g3"],
+    "rxser": ["xrxser_g1", "xrxser_g2", "xrxser_g3"],
+    "rxsh": ["xrxsh_g1"],
+}
+
+# stacks from the driven end down, for the share of the swing that each device takes
+STACKS = {
+    "txsh": ("tx", ["tx", "xcore.xtxsh_n2", "xcore.xtxsh_n1", "0"]),
+    "rxser": ("ant", ["ant", "xcore.xrxser_n2", "xcore.xrxser_n1", "rx"]),
+}
+
+# fit bounds: largest error of any s-parameter of a fit state, largest error of a gate's
+# first-order response where it is above 0.3, and the conduction a table may lose with level
+S_BOUND = 0.01
+GATE_BOUND = 0.05
+TABLE_SLIP = 1e-3
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def deck(header, netlist, vdd):
+    lines = [
+        "gleam_antenna model fit: the drawn core in states that are neither mode",
+        f".include {header}",
+        f".include {netlist}",
+        ".option klu",
+        "vvdd vdd 0 {vdd}",
+    ]
+    for arm in ARMS:
+        lines.append(f"v{arm} ctl_{arm}_src 0 0")
+        lines.append(f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}")
+    lines += [
+        "xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core",
+        "vant ant 0 dc 0 ac 1 portnum 1 z0 50",
+        "vtx tx 0 dc 0 ac 1 portnum 2 z0 50",
+        "vrx rx 0 dc 0 ac 1 portnum 3 z0 50",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    every_s = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+    band = f"sp lin {len(BAND)} {BAND[0]:.6g} {BAND[-1]:.6g}"
+
+    # every arm off, then each arm on alone
+    lines += [band, f"wrdata state_off.dat {every_s}"]
+    for arm in ARMS:
+        lines += [f"alter @v{arm}[dc] = {vdd}", band, f"wrdata state_{arm}.dat {every_s}",
+                  f"alter @v{arm}[dc] = 0"]
+
+    # conduction against the control level, one arm at a time
+    for arm in ARMS:
+        for level in range(LEVELS):
+            lines += [f"alter @v{arm}[dc] = {vdd * level / (LEVELS - 1):.6g}",
+                      f"sp lin 1 {CENTER:.6g} {CENTER:.6g}",
+                      f"wrdata level_{arm}_{level:02d}.dat {every_s}"]
+        lines.append(f"alter @v{arm}[dc] = 0")
+
+    # shares of the off stacks, each driven from its top end alone
+    for arm, (port, nodes) in STACKS.items():
+        for source in ("vant", "vtx", "vrx"):
+            lines.append(f"alter @{source}[acmag] = {1 if source == 'v' + port else 0}")
+        lines += [f"ac lin 1 {CENTER:.6g} {CENTER:.6g}",
+                  f"wrdata share_{arm}.dat " + " ".join(f"v({node})" for node in nodes if node != "0")]
+    for source in ("vant", "vtx", "vrx"):
+        lines.append(f"alter @{source}[acmag] = 0")
+
+    # gate response from the control source with the arm on, where the gate sees its whole channel;
+    # off, the gates couple to the floating bodies and inner nodes and are not first order
+    for arm in ARMS:
+        probes = " ".join(f"v(xcore.{gate})" for gate in GATES[arm])
+        lines += [f"alter @v{arm}[acmag] = 1", f"alter @v{arm}[dc] = {vdd}", "ac dec 20 1e5 1e10",
+                  f"wrdata gate_{arm}.dat {probes}", f"alter @v{arm}[dc] = 0", f"alter @v{arm}[acmag] = 0"]
+
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_deck(header, netlist, vdd):
+    lines = [
+        "gleam_antenna model reference: the drawn core with its straps in transmit and receive",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'core_straps.spice'}",
+        ".option klu",
+        "vvdd vdd 0 {vdd}",
+    ]
+    for arm in ARMS:
+        lines.append(f"v{arm} ctl_{arm}_src 0 0")
+        lines.append(f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}")
+    lines += [
+        "xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps",
+        "xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core",
+        "vant ant 0 dc 0 ac 1 portnum 1 z0 50",
+        "vtx tx 0 dc 0 ac 1 portnum 2 z0 50",
+        "vrx rx 0 dc 0 ac 1 portnum 3 z0 50",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+    ]
+    every_s = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+    for mode, on in (("tx", ("txser", "rxsh")), ("rx", ("rxser", "txsh"))):
+        lines += [f"alter @v{arm}[dc] = {vdd if arm in on else 0}" for arm in ARMS]
+        lines += [f"sp lin 1 {CENTER:.6g} {CENTER:.6g}", f"wrdata mode_{mode}.dat {every_s}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# simulation results
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} does not exist")
+    try:
+        with open(path) as handle:
+            head = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"cannot read {path}: {one_line(error)}")
+    if data.shape[1] != 1 + 2 * columns or len(head) != data.shape[1]:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected {1 + 2 * columns}")
+    if len(data) == 0 or not np.isfinite(data).all():
+        raise MeasureError(f"{path} holds no data or a value that is not finite")
+    return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
+
+
+def read_s(path):
+    freq, values = read_table(path, 9)
+    return freq, values.reshape(-1, 3, 3)
+
+
+def to_y(s):
+    unit = np.eye(3)
+    return np.array([(unit - point) @ np.linalg.inv(unit + point) / Z0 for point in s])
+
+
+def to_s(y):
+    unit = np.eye(3)
+    return np.array([(unit - Z0 * point) @ np.linalg.inv(unit + Z0 * point) for point in y])
+
+
+def through(y, nodes):
+    near, far = nodes
+    return -0.5 * (y[:, near, far] + y[:, far, near])
+
+
+def to_ground(y):
+    return y.sum(axis=2)
+
+
+# fits
+
+def fit_parallel(freq, admittance):
+    """g + jwc over the band, by least squares on each part"""
+    omega = 2 * np.pi * freq
+    g = float(np.mean(admittance.real))
+    c = float(np.sum(admittance.imag * omega) / np.sum(omega * omega))
+    return g, c
+
+
+def positive(name, value):
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"fitted {name} is {value:.6g}, not positive")
+    return value
+
+
+def fit_network(states):
+    """node admittances, off capacitances and on resistances from the fit states"""
+    freq, y_off = states["off"]
+    parameters = {}
+    ground = to_ground(y_off)
+    for node, name in enumerate(NODE_NAMES):
+        g, c = fit_parallel(freq, ground[:, node])
+        parameters[f"g_{name}"] = positive(f"g_{name}", g)
+        parameters[f"c_{name}"] = positive(f"c_{name}", c)
+
+    for arm, nodes in SERIES.items():
+        _, c = fit_parallel(freq, through(y_off, nodes))
+        parameters[f"coff_{arm}"] = positive(f"coff_{arm}", c)
+        g, _ = fit_parallel(freq, through(states[arm][1], nodes))
+        parameters[f"ron_{arm}"] = 1 / positive(f"on conductance of {arm}", g)
+    for arm, node in SHUNT.items():
+        g, _ = fit_parallel(freq, to_ground(states[arm][1])[:, node] - ground[:, node])
+        parameters[f"ron_{arm}"] = 1 / positive(f"on conductance of {arm}", g)
+    return parameters
+
+
+def model_y(parameters, freq, on=()):
+    """the model's admittance matrix of the core alone, with the arms in on fully on"""
+    omega = 2 * np.pi * freq
+    y = np.zeros((len(freq), 3, 3), dtype=complex)
+    for node, name in enumerate(NODE_NAMES):
+        y[:, node, node] += parameters[f"g_{name}"] + 1j * omega * parameters[f"c_{name}"]
+    for arm, (near, far) in SERIES.items():
+        branch = 1j * omega * parameters[f"coff_{arm}"] + (1 / parameters[f"ron_{arm}"] if arm in on else 0)
+        y[:, near, near] += branch
+        y[:, far, far] += branch
+        y[:, near, far] -= branch
+        y[:, far, near] -= branch
+    for arm, node in SHUNT.items():
+        if arm in on:
+            y[:, node, node] += 1 / parameters[f"ron_{arm}"]
+    return y
+
+
+def residual(parameters, states):
+    """largest s-parameter error of the model in each fit state"""
+    errors = {}
+    for state, (freq, y) in states.items():
+        on = () if state == "off" else (state,)
+        errors[state] = float(np.max(np.abs(to_s(model_y(parameters, freq, on)) - to_s(y))))
+    return errors
+
+
+def arm_conductance(arm, y):
+    if arm in SERIES:
+        return float(through(y, SERIES[arm]).real[0])
+    return float(to_ground(y)[0, SHUNT[arm]].real)
+
+
+def fit_conduction(arm, levels, conductance):
+    """conduction table (0 off, 1 on) and the threshold by linear extrapolation at the steepest rise"""
+    conductance = np.asarray(conductance, dtype=float)
+    span = conductance[-1] - conductance[0]
+    if not span > 0:
+        raise MeasureError(f"{arm} conducts no more on than off")
+    table = (conductance - conductance[0]) / span
+    slips = np.diff(table)
+    if slips.min() < -TABLE_SLIP:
+        at = int(np.argmin(slips))
+        raise MeasureError(f"{arm} conduction falls by {-slips.min():.3g} between levels {at} and {at + 1}")
+    table = np.maximum.accumulate(np.clip(table, 0, 1))
+
+    slope = np.diff(conductance) / np.diff(levels)
+    steepest = int(np.argmax(slope))
+    middle = 0.5 * (levels[steepest] + levels[steepest + 1])
+    height = 0.5 * (conductance[steepest] + conductance[steepest + 1]) - conductance[0]
+    vth = middle - height / slope[steepest]
+    return table, positive(f"vth_{arm}", vth)
+
+
+def fit_share(arm, voltages):
+    """largest share of the swing across one device of a stack, voltages from the top end down"""
+    voltages = np.asarray(voltages, dtype=complex)
+    total = abs(voltages[0] - voltages[-1])
+    if not total > 0:
+        raise MeasureError(f"no swing across {arm}")
+    shares = np.abs(np.diff(voltages)) / total
+    return positive(f"share_{arm}", float(shares.max()))
+
+
+def fit_gate(arm, freq, response):
+    """first-order time constant of a gate from its response to the control source"""
+    response = np.asarray(response, dtype=complex)
+    omega = 2 * np.pi * np.asarray(freq)
+    used = np.abs(response) >= 0.3
+    if used.sum() < 3:
+        raise MeasureError(f"{arm} gate response has fewer than three points above 0.3")
+    excess = (1 / response[used] - 1).imag
+    tau = float(np.sum(excess * omega[used]) / np.sum(omega[used] ** 2))
+    tau = positive(f"gate time constant of {arm}", tau)
+    error = float(np.max(np.abs(1 / (1 + 1j * omega[used] * tau) - response[used])))
+    if error > GATE_BOUND:
+        raise MeasureError(f"{arm} gate is not first order: error {error:.3g} over {GATE_BOUND}")
+    return tau
+
+
+def read_straps(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("rtx", "rant", "rrx", "rvss"):
+            values["r_" + words[0][1:].lower()] = positive(words[0], float(words[3]))
+    if len(values) != 4:
+        raise MeasureError(f"{path} gives {sorted(values)}, not the four straps")
+    return values
+
+
+def fit(folder, vdd):
+    states = {name: read_s(os.path.join(folder, f"state_{name}.dat")) for name in ("off",) + ARMS}
+    states = {name: (freq, to_y(s)) for name, (freq, s) in states.items()}
+    for name, (freq, _) in states.items():
+        if len(freq) != len(BAND) or not np.allclose(freq, BAND, rtol=0, atol=1e3):
+            raise MeasureError(f"state {name} is not on the band's {len(BAND)} points")
+
+    parameters = fit_network(states)
+    errors = residual(parameters, states)
+    worst = max(errors, key=errors.get)
+    if errors[worst] > S_BOUND:
+        raise MeasureError(f"the model misses state {worst} by {errors[worst]:.4g} in s, over {S_BOUND}")
+
+    levels = vdd * np.arange(LEVELS) / (LEVELS - 1)
+    for index, arm in enumerate(ARMS):
+        conductance = []
+        for level in range(LEVELS):
+            _, s = read_s(os.path.join(folder, f"level_{arm}_{level:02d}.dat"))
+            conductance.append(arm_conductance(arm, to_y(s)))
+        table, vth = fit_conduction(arm, levels, conductance)
+        parameters[f"vth_{arm}"] = vth
+        for level, value in enumerate(table):
+            parameters[f"conduction_{index * LEVELS + level}"] = float(value)
+
+        if arm in STACKS:
+            nodes = STACKS[arm][1]
+            probed = [node for node in nodes if node != "0"]
+            _, voltages = read_table(os.path.join(folder, f"share_{arm}.dat"), len(probed))
+            by_node = dict(zip(probed, voltages[0]))
+            parameters[f"share_{arm}"] = fit_share(arm, [by_node.get(node, 0) for node in nodes])
+        else:
+            parameters[f"share_{arm}"] = 1.0
+
+        freq, responses = read_table(os.path.join(folder, f"gate_{arm}.dat"), len(GATES[arm]))
+        taus = [fit_gate(arm, freq, responses[:, gate]) for gate in range(len(GATES[arm]))]
+        parameters[f"tau_ns_{arm}"] = 1e9 * max(taus)
+
+    return parameters, errors
+
+
+# the sv model reads arms by index
+def parameter_file(parameters, straps, vdd):
+    lines = [f"freq {CENTER:.9g}", f"z0 {Z0:.9g}", f"vdd_fit {vdd:.9g}"]
+    lines += [f"{name} {value:.9g}" for name, value in straps.items()]
+    for name in NODE_NAMES:
+        lines += [f"g_{name} {parameters['g_' + name]:.9g}", f"c_{name} {parameters['c_' + name]:.9g}"]
+    for index, arm in enumerate(ARMS):
+        lines += [f"ron_{index} {parameters['ron_' + arm]:.9g}",
+                  f"coff_{index} {parameters.get('coff_' + arm, 0.0):.9g}",
+                  f"vth_{index} {parameters['vth_' + arm]:.9g}",
+                  f"share_{index} {parameters['share_' + arm]:.9g}",
+                  f"tau_ns_{index} {parameters['tau_ns_' + arm]:.9g}"]
+    lines += [f"{name} {value:.9g}" for name, value in parameters.items() if name.startswith("conduction_")]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_loss(folder):
+    figures = {}
+    for mode in ("tx", "rx"):
+        freq, s = read_s(os.path.join(folder, f"mode_{mode}.dat"))
+        if len(freq) != 1 or abs(freq[0] - CENTER) > 1e3:
+            raise MeasureError(f"mode_{mode}.dat is not at 2.45 GHz")
+        if mode == "tx":
+            figures["tx_il_db"] = -20 * np.log10(abs(s[0, ANT, TX]))
+            figures["iso_ant_rx_db"] = -20 * np.log10(abs(s[0, RX, ANT]))
+        else:
+            figures["rx_il_db"] = -20 * np.log10(abs(s[0, RX, ANT]))
+    return figures
+
+
+MODEL_FIGURES = ("model_tx_il_db", "model_iso_ant_rx_db", "model_rx_il_db",
+                 "model_compression_12dbm_db", "model_p1db_dbm")
+
+
+def read_model(output):
+    figures = {}
+    for line in output.splitlines():
+        found = FIGURE.match(line.strip())
+        if found and found.group(1) in MODEL_FIGURES:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise MeasureError(f"model printed {line.strip()!r}")
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"model printed no {', '.join(missing)}")
+    return figures
+
+
+def run(command, folder, log):
+    with open(os.path.join(folder, log), "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = Path(folder, log).read_text().splitlines()[-5:]
+        raise MeasureError(f"{command[0]} failed ({done.returncode}): {' | '.join(tail)}")
+
+
+def simulate(folder, header, netlist, vdd):
+    for name, text in (("fit.sp", deck(header, netlist, vdd)), ("reference.sp", reference_deck(header, netlist, vdd))):
+        Path(folder, name).write_text(text)
+        run(["ngspice", "-b", name], folder, name.replace(".sp", ".log"))
+        log = Path(folder, name.replace(".sp", ".log")).read_text()
+        if re.search(r"^\s*error", log, re.I | re.M):
+            raise MeasureError(f"ngspice reported an error in {name}")
+
+
+def run_model(folder, vdd, curve=None):
+    sources = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "gleam_antenna.sv", ROOT / "rtl" / "seq.sv"]
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_tb", "-o", "model.vvp",
+         *map(str, sources)], folder, "iverilog.log")
+    arguments = ["vvp", "-n", "model.vvp", f"+gleam_params=model.params", f"+vdd={vdd}"]
+    if curve:
+        arguments.append(f"+curve={curve}")
+    run(arguments, folder, "model.log")
+    return read_model(Path(folder, "model.log").read_text())
+
+
+def parse(parser):
+    parser.add_argument("--vdd", type=float, help="supply, default $SIGNOFF_VDD")
+    parser.add_argument("--curve", help="file for the model's transmit power sweep")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit and run the model on the simulations already in the folder")
+    return parser
+
+
+def measure(args):
+    folder = run_folder(args.dir)
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError("no supply given and SIGNOFF_VDD is not set")
+    if not args.fit_only:
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the core")
+        simulate(folder, header, netlist, vdd)
+
+    parameters, errors = fit(folder, vdd)
+    straps = read_straps(ROOT / "cells" / "core_straps.spice")
+    Path(folder, "model.params").write_text(parameter_file(parameters, straps, vdd))
+    model = run_model(folder, vdd, args.curve)
+    transistors = transistor_loss(folder)
+
+    figures = {
+        "tx_il_delta_db": model["model_tx_il_db"] - transistors["tx_il_db"],
+        "rx_il_delta_db": model["model_rx_il_db"] - transistors["rx_il_db"],
+        "p1db_dbm": model["model_p1db_dbm"],
+        "model_tx_il_db": model["model_tx_il_db"],
+        "model_rx_il_db": model["model_rx_il_db"],
+        "transistor_tx_il_db": transistors["tx_il_db"],
+        "transistor_rx_il_db": transistors["rx_il_db"],
+        "model_iso_ant_rx_db": model["model_iso_ant_rx_db"],
+        "transistor_iso_ant_rx_db": transistors["iso_ant_rx_db"],
+        "model_compression_12dbm_db": model["model_compression_12dbm_db"],
+        "fit_residual_s": max(errors.values()),
+    }
+    for arm in ARMS:
+        figures[f"ron_{arm}_ohm"] = parameters[f"ron_{arm}"]
+        figures[f"vth_{arm}_v"] = parameters[f"vth_{arm}"]
+        figures[f"hold_{arm}_v"] = 2 * parameters[f"vth_{arm}"] / parameters[f"share_{arm}"]
+        if arm in STACKS:
+            figures[f"share_{arm}"] = parameters[f"share_{arm}"]
+        figures[f"tau_{arm}_ns"] = parameters[f"tau_ns_{arm}"]
+    return figures
+
+
+if __name__ == "__main__":
+    raise SystemExit(main("measure.model", parse, measure))
