@@ -19,13 +19,13 @@ all: seq
 
 seq: $(SEQ_BUILD)/seq.spice
 
-$(SEQ_BUILD)/seq_synth.v: rtl/seq.sv scripts/seq_synth.tcl $(LIBERTY)
+$(SEQ_BUILD)/seq_synth.json: rtl/seq.sv scripts/seq_synth.tcl $(LIBERTY)
 	mkdir -p $(SEQ_BUILD)
 	SEQ_SOURCE=$< SEQ_LIBERTY=$(LIBERTY) SEQ_NETLIST=$@ TMPDIR=/tmp \
 		$(YOSYS) -q -l $(SEQ_BUILD)/seq_synth.log -c scripts/seq_synth.tcl
 
-$(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq_synth.v scripts/seq_spice.py $(KIT_SPICE) $(LIBERTY)
-	$(PYTHON) scripts/seq_spice.py $< --kit $(KIT_SPICE) --liberty $(LIBERTY) -o $@
+$(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq_synth.json scripts/seq_spice.py $(KIT_SPICE)
+	$(PYTHON) scripts/seq_spice.py $< --kit $(KIT_SPICE) -o $@
 
 clean-seq:
 	rm -rf $(SEQ_BUILD)

@@ -21,4 +21,8 @@ opt_clean -purge
 
 check -assert
 stat -liberty $liberty
-write_verilog -noattr -noexpr -nohex -nodec $netlist
+
+# short names for Yosys' own nets and cells, and the blackbox cells left out
+yosys rename -enumerate
+select seq
+write_json -selected $netlist

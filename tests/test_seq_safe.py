@@ -1,5 +1,5 @@
+import json
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "seq" / "seq_synth.v"
-BROKEN = ROOT / "tests" / "cases" / "seq_both_series.v"
+NETLIST = ROOT / "build" / "seq" / "seq_synth.json"
+BROKEN = ROOT / "tests" / "cases" / "seq_both_series.json"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 LIBERTY = PDK / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -33,13 +33,14 @@ def prove(netlist, workdir):
     # every flop becomes a free input, so the proof covers every register value
     if shutil.which("yosys") is None:
         pytest.fail("yosys not found")
-    flops = len(re.findall(r"^\s*sky130_fd_sc_hd__df\w+\s", netlist.read_text(), re.M))
+    cells = json.loads(netlist.read_text())["modules"]["seq"]["cells"].values()
+    flops = sum(cell["type"].startswith("sky130_fd_sc_hd__df") for cell in cells)
     assert flops > 0, f"no flops in {netlist}"
     wrapper = Path(workdir) / "seq_safety.v"
     wrapper.write_text(WRAPPER)
     script = "; ".join([
         f"read_liberty -ignore_miss_func {LIBERTY}",
-        f"read_verilog {netlist}",
+        f"read_json {netlist}",
         f"read_verilog {wrapper}",
         "hierarchy -check -top seq_safety",
         "flatten",
@@ -63,7 +64,7 @@ def test_series_arms_never_both_on(netlist, tmp_path):
 
 
 def test_proof_fails_on_broken_netlist(tmp_path):
-    assert BROKEN.read_text().startswith("// Deliberate test bug")
+    assert json.loads(BROKEN.read_text())["comment"].startswith("Deliberate test bug")
     code, log = prove(BROKEN, tmp_path)
     assert code == 0, log[-3000:]
     assert DISPROVED in log and PROVED not in log, log[-3000:]
