@@ -1,4 +1,4 @@
-gleam_antenna rx_sparams: three-port s-parameters in receive, 2.40 to 2.50 GHz
+gleam_antenna rx_sparams: three-port s-parameters in receive, 2.0 to 3.0 GHz
 * core and drivers, the sequencer outputs held by sources through 1k;
 * ports 1 ant, 2 tx, 3 rx, each 50 ohm
 
@@ -36,7 +36,8 @@ vrx rx 0 dc 0 ac 1 portnum 3 z0 50
 
 .control
 set num_threads=1
-sp lin 11 2.40e9 2.50e9
+* 10 MHz steps keep the points of a sweep of 2.40 to 2.50 GHz alone, which the rows read
+sp lin 101 2.0e9 3.0e9
 set ts_file = rx.s3p
 source $ROOT/benches/touchstone.ctl
 .endc

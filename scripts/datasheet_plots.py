@@ -18,17 +18,26 @@ from measure import waveform
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 TONE = 2.45e9
+BAND = (2.40e9, 2.50e9)
 
 
 def loss_db(network, output, source):
     return -20 * np.log10(np.abs(network.s[:, output, source]))
 
 
+# the benches sweep wider than the band, for the Touchstone files
+def in_band(network):
+    inside = (network.f > BAND[0] - 1e3) & (network.f < BAND[1] + 1e3)
+    if inside.sum() < 2:
+        raise SystemExit(f"{network.name}: fewer than two points in 2.40 to 2.50 GHz")
+    return network[inside]
+
+
 def sparams(runs, out, label):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        tx = skrf.Network(os.path.join(runs, "tx_sparams", corner, "tx.s3p"))
-        rx = skrf.Network(os.path.join(runs, "rx_sparams", corner, "rx.s3p"))
+        tx = in_band(skrf.Network(os.path.join(runs, "tx_sparams", corner, "tx.s3p")))
+        rx = in_band(skrf.Network(os.path.join(runs, "rx_sparams", corner, "rx.s3p")))
         ghz = tx.f / 1e9
         axes[0].plot(ghz, loss_db(tx, 0, 1), label=f"Tx {corner}")
         axes[0].plot(rx.f / 1e9, loss_db(rx, 2, 0), "--", label=f"Rx {corner}")
