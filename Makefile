@@ -13,7 +13,7 @@ RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme clean-seq
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme touchstone clean-seq
 
 all: seq
 
@@ -61,6 +61,17 @@ junctions: venv seq core-netlist
 crossings: venv seq core-netlist
 	for bench in tx_sparams rx_sparams compression idle function; do \
 		signoff sim records/crossings.toml $$bench || exit 1; done
+
+# the s-parameters of both modes at every corner, as Touchstone files for users of the IP
+TOUCHSTONE = build/touchstone
+TOUCHSTONE_RUNS = build/signoff/gleam_antenna.touchstone
+TOUCHSTONE_CORNERS = tt,ss_hot,ss_cold,ff_hot
+
+touchstone: venv core-netlist
+	rm -rf $(TOUCHSTONE)
+	signoff sim $(CONFIG) tx_sparams rx_sparams --corner $(TOUCHSTONE_CORNERS) -j 2 --out $(TOUCHSTONE_RUNS)
+	$(PYTHON) scripts/touchstone.py --runs $(TOUCHSTONE_RUNS)/spec --limits signoff/gleam_antenna.limits.toml \
+		--corners $(TOUCHSTONE_CORNERS) -o $(TOUCHSTONE)
 
 # the datasheet's plots, from the run folders of the last whole signoff run
 plots: venv layout
