@@ -13,7 +13,7 @@ RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme clean-seq
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme clean-seq flow
 
 all: seq
 
@@ -29,6 +29,10 @@ $(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq_synth.v scripts/seq_spice.py $(KIT_SPIC
 
 clean-seq:
 	rm -rf $(SEQ_BUILD)
+
+# the sequencer through the stock OpenROAD flow and its slow and fast timing, into build/flow
+flow:
+	flow/seq_flow.sh
 
 venv: build/venv/.done
 

@@ -1,0 +1,55 @@
+#!/bin/sh
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+python=${PYTHON:-python3}
+kit_lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export SLOW_LIB_FILES=$kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES=$kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+work=${SIGNOFF_DIR:-$root/build/flow}
+case $work in /opt/*) echo "seq_flow: refusing to work under /opt" >&2; exit 1 ;; esac
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+cd "$root"
+
+# stale stages would be taken as up to date
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+
+# flow, from the work folder so that nothing lands in the flow's own tree
+start=$(date +%s)
+if ! (cd "$work" && make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" FLOW_HOME="$flow_home" NUM_CORES=2 finish) > "$work/flow.log" 2>&1; then
+  tail -20 "$work/flow.log" >&2
+  echo "seq_flow: the flow failed, see $work/flow.log" >&2
+  exit 1
+fi
+echo "seq_flow: flow took $(( $(date +%s) - start )) s" >&2
+
+reports=$work/reports/sky130hd/seq/base
+logs=$work/logs/sky130hd/seq/base
+results=$work/results/sky130hd/seq/base
+
+"$python" flow/route_violations.py "$reports" "$logs"
+
+# each corner in a session of its own
+for corner in slow fast; do
+  case $corner in
+    slow) liberty=$SLOW_LIB_FILES ;;
+    fast) liberty=$FAST_LIB_FILES ;;
+  esac
+  if ! SEQ_CORNER=$corner SEQ_LIBERTY=$liberty SEQ_NETLIST=$results/6_final.v \
+      SEQ_SPEF=$results/6_final.spef SEQ_SDC=$root/flow/seq.sdc \
+      sta -no_init -no_splash -exit flow/seq_sta.tcl > "$work/sta_$corner.log" 2>&1; then
+    cat "$work/sta_$corner.log" >&2
+    exit 1
+  fi
+  figures=$(grep -E "^(setup|hold)_slack_${corner}_ns = -?[0-9]" "$work/sta_$corner.log" || true)
+  if [ "$(printf '%s\n' "$figures" | grep -c .)" -ne 2 ]; then
+    cat "$work/sta_$corner.log" >&2
+    echo "seq_flow: no slack figures at $corner" >&2
+    exit 1
+  fi
+  printf '%s\n' "$figures"
+done

@@ -95,7 +95,7 @@ The rows are signed off on Magic's linear well capacitance, because signoff refu
 
 The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core.
 
-The rows not yet built (the model, the sequencer's own bench and flow) and every unmet figure or open item are listed in `signoff/pending`, which CI prints.
+The rows not yet built (the model and the sequencer's own bench) and every unmet figure or open item are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -103,7 +103,7 @@ The project's sign-off is the `signoff` command installed on the machine (`signo
 
 ## Use
 
-The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
+The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with OpenSTA (`sta`), the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
 
 `make layout` draws the core into `build/layout` and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
 
@@ -113,7 +113,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 
     make test
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make flow` takes the sequencer through the OpenROAD flow into `build/flow` as the `seq_flow` bench does, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
 
 ## Layout of the tree
 
@@ -122,6 +122,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `cells/` | the blocks as hand-written SPICE, one a file |
 | `layout/` | the Magic script that draws the switch core |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice testbenches |
 | `measure/` | measurement scripts that the benches' post steps run |
 | `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots and the results table |

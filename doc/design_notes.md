@@ -113,3 +113,27 @@ The loss and isolation come from an AC analysis and carry no step error. The ste
 ## Sequencer
 
 The sequencer is a two-flop synchroniser on `tx_en`, a two-bit state `{tx, rx}` with the written encoding kept, and a two-bit dwell counter, 20 cells of `sky130_fd_sc_hd` after synthesis. Each series enable is its own state bit with the other bit clear, and each shunt enable is the complement of its own series enable. A mode change breaks at once to isolate and makes after exactly `DWELL` (2) clocks, toward the mode that the synchroniser holds at that moment. After reset release it makes on the fourth clock edge.
+
+## Sequencer flow
+
+`flow/seq_flow.sh` takes `rtl/seq.sv` through the stock OpenROAD flow (ORFS, platform `sky130hd`) and times the routed block with OpenSTA. It is the `seq_flow` bench of `signoff/gleam_antenna.toml`, where the flow works in the run's own folder, and `make flow` runs it into `build/flow`. The flow runs on two cores in a die of 60 x 60 um. Synthesis reads the RTL with slang, so the written state encoding is kept as in `scripts/seq_synth.tcl`, and the timing step fails unless the routed netlist still holds exactly the two state registers.
+
+The clock on `clk` has a period of 31.25 ns (32 MHz) and 0.1 ns of uncertainty. `flow/seq.sdc` constrains the ports as below.
+
+| port | constraint | reason |
+|---|---|---|
+| `rst_n` | input delay 1.0 ns min, 9.375 ns max, driven by `buf_2` | release is taken to come from a register on `clk`, so recovery and removal are timed |
+| `tx_en` | at most 5 ns to the synchroniser, no hold check, driven by `buf_2` | asynchronous to `clk` |
+| `tx_series_on`, `tx_shunt_on`, `rx_series_on`, `rx_shunt_on` | output delay 0 min, 9.375 ns max, 10 fF | each drives the first stage of a `ctrl_driver`, which takes it without a clock |
+
+The flow repairs timing at the kit's slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty together, with a hold margin of 0.1 ns and the sign-off derate already in the SDC. The timing step then reads the routed netlist and the flow's OpenRCX parasitics in one OpenSTA session for each corner alone, with propagated clocks and a derate of 0.95 early and 1.05 late. It fails on an unannotated net or an unconstrained endpoint. The platform has one set of extraction rules, so both corners use the same nominal parasitics. Setup slack includes recovery and the `tx_en` bound, and hold slack includes removal. `violations` is the detailed router's count plus the antenna pin violations of the last antenna check after the last routing pass, read from the routing log and held to `5_route_drc.rpt` and `drt_antennas.log` (`flow/route_violations.py`).
+
+The routed block has 31 cells besides fill and taps, among them 6 registers, 3 clock buffers and 6 buffers from timing repair. The figures below are from the routed layout with extracted parasitics, in the `signoff sim signoff/gleam_antenna.toml seq_flow --corner tt` of 2026-12-23 12:05 UTC, which took 58 s, 57 s of it in the flow.
+
+| figure | value | limiting path |
+|---|---|---|
+| `violations` | 0 | |
+| `setup_slack_slow_ns` | 4.3771 ns | `tx_en` to the first synchroniser stage, against its 5 ns bound |
+| `hold_slack_slow_ns` | 0.2741 ns | removal of `rst_n` at the first synchroniser stage |
+| `setup_slack_fast_ns` | 4.8064 ns | `tx_en` to the first synchroniser stage |
+| `hold_slack_fast_ns` | 0.1045 ns | first to second synchroniser stage |
