@@ -13,7 +13,7 @@ RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme touchstone clean-seq flow
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme touchstone model-sweep clean-seq flow
 
 all: seq
 
@@ -76,6 +76,14 @@ touchstone: venv core-netlist
 	signoff sim $(CONFIG) tx_sparams rx_sparams --corner $(TOUCHSTONE_CORNERS) -j 2 --out $(TOUCHSTONE_RUNS)
 	$(PYTHON) scripts/touchstone.py --runs $(TOUCHSTONE_RUNS)/spec --limits signoff/gleam_antenna.limits.toml \
 		--corners $(TOUCHSTONE_CORNERS) -o $(TOUCHSTONE)
+
+# the model's transmit compression from 0 to 25 dBm at each corner, into build/model
+MODEL_RUNS = build/signoff/gleam_antenna.model_sweep
+MODEL_CORNERS = tt,ss_hot,ss_cold,ff_hot
+
+model-sweep: venv core-netlist
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4 --out $(MODEL_RUNS)
+	$(PYTHON) scripts/model_sweep.py --runs $(MODEL_RUNS)/spec --corners $(MODEL_CORNERS) -o build/model
 
 # the datasheet's plots, from the run folders of the last whole signoff run
 plots: venv layout
