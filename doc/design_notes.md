@@ -110,6 +110,38 @@ The full run on the extracted core (08:00 UTC, `doc/records.md`) moved several f
 
 The loss and isolation come from an AC analysis and carry no step error. The step error of the shares and body figures is about 0.015 V (`doc/failures.md`), and that of the settling times one RF cycle (0.41 ns). Idle current, function and compression moved by less than their step errors or by a few thousandths of a dB. With the kit's junctions added to the extracted core (`doc/records.md`), the loss rises by 0.009 to 0.026 dB, the isolation falls by 0.16 to 0.54 dB and the forward body bias of the off stacks rises by 0.05 to 0.07 V against the signed-off netlist, to 0.344 V at most.
 
+## Switch model
+
+`model/gleam_antenna.sv` is the real-number model of the IP. Its top, `gleam_antenna`, has the IP's ports with `tx`, `ant`, `ant_out` and `rx` as wave amplitudes in volts peak on 50 ohm, and holds the sequencer (`rtl/seq.sv`) and `gleam_antenna_core`, the arms at 2.45 GHz. Each node (`tx`, `ant`, `rx`) has an admittance to ground g + jwc, which is the off shunt arm there with the series arms' share. A series arm is its off capacitance in parallel with its channel a/Ron, and a shunt arm adds a/(Ron + Rvss) at its node, where a is the arm's conduction from 0 (off) to 1 (on) and Rvss the ground strap. The straps of `cells/core_straps.spice` sit in series with the ports. Loss and isolation follow from the nodal equations of the three nodes between 50 ohm ports.
+
+Each gate follows its driver with a first-order time constant, and a follows the gate voltage through a table of 19 levels. An off arm starts to conduct once the swing across it passes its hold swing 2 Vth / s, where s is the largest share of the swing across one of its devices, because the floating gate of a device sits at the mean of its drain and source. Above the hold swing the arm is a dead zone of slope 1/Ron, taken at the fundamental by its describing function, and the swing and the clip conductance are solved together by bisection. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved.
+
+### Fit
+
+The `model` bench (`measure/model.py`) fits the parameters at each corner from the extracted core alone, with its control pins on 200 ohm, in states that are neither mode: every arm off, and each arm on alone. It then runs the model in Icarus in transmit and in receive and compares it with the same core, with its straps, simulated in transmit and in receive in the same run.
+
+| parameter | simulation | fit |
+|---|---|---|
+| g, c of each node | every arm off, s-parameters from 2.40 to 2.50 GHz | row sums of the admittance matrix, least squares of g + jwc |
+| Coff of each series arm | every arm off | least squares of jwc on the through admittance |
+| Ron of each arm | that arm on alone | real part of the through admittance, or of the change of its node's admittance |
+| conduction table, Vth | one arm's control at 19 levels from 0 to `vdd`, 2.45 GHz | conduction normalised to its on value; Vth by linear extrapolation at the steepest rise |
+| share s of each stack | every arm off, the stack's driven end alone, AC at 2.45 GHz | largest device voltage over the voltage across the stack |
+| gate time constant | the arm on, control source swept from 100 kHz to 10 GHz | first-order fit of each gate's response where it is above 0.3, the largest gate of the arm |
+
+The off series stack's through admittance has a small negative real part (-0.015 mS in `rx_series`, against 1.3 mS at 2.45 GHz), because its inner nodes lose to ground. A negative conductance is not a physical parameter, so the model's off series arm is a capacitance alone and the difference counts in the residual. The bench stops when a fitted parameter is not positive, when the model misses any s-parameter of a fit state by more than 0.01, when a gate misses its first-order fit by more than 0.05, or when a conduction table falls by more than 0.001 between levels. The on series arm's change of its nodes' admittance (0.02 mS at `ant`) and the direct coupling of `tx` and `rx` (0.13 fF) are left out.
+
+The fits of the `make model-sweep` run of 2026-12-23 12:08 UTC (`signoff sim signoff/gleam_antenna.toml model`, the extracted core at each corner) are below. The model's loss stays within 0.006 dB of the transistors in transmit and 0.026 dB in receive, and its worst s-parameter residual over the fit states is 0.0041.
+
+| corner | Ron `tx_shunt` (ohm) | Vth (V) | share `tx_shunt` | hold swing at `tx` (V) | gate time constant `tx_shunt` (ns) | input P1dB (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 7.58 | 0.720 | 0.343 | 4.20 | 8.5 | 24.1 |
+| ss_hot | 10.6 | 0.708 | 0.349 | 4.05 | 9.5 | 24.0 |
+| ss_cold | 7.54 | 0.775 | 0.350 | 4.44 | 9.1 | 24.6 |
+| ff_hot | 9.20 | 0.682 | 0.340 | 4.01 | 7.9 | 23.7 |
+
+The threshold comes from the conduction of an arm with its body at 0 V. Under a large swing the floating body of an off device rises toward the mean of its drain and source, which lowers its threshold (`body_follow_txsh` reads up to 0.29 V), so the transistors can start to compress at a lower drive than the model. `doc/records.md` compares the model's curve with transistor points above 12 dBm.
+
 ## Sequencer
 
 The sequencer is a two-flop synchroniser on `tx_en`, a two-bit state `{tx, rx}` with the written encoding kept, and a two-bit dwell counter, 20 cells of `sky130_fd_sc_hd` after synthesis. Each series enable is its own state bit with the other bit clear, and each shunt enable is the complement of its own series enable. A mode change breaks at once to isolate and makes after exactly `DWELL` (2) clocks, toward the mode that the synchroniser holds at that moment. After reset release it makes on the fourth clock edge.

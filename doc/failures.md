@@ -71,3 +71,15 @@ For the deep n-wells of `tx_shunt` and `rx_series`, Magic's linear 0.12 fF/um2 a
 ## Kit junction models stop the transient
 
 On the netlist with the kit's junctions added, `compression` stopped with "timestep too small" about 80 ps into the 12 dBm run, at every corner and mismatch sample, and `idle` at 170 ns, both at `vvdd#branch`. The node voltages just before the stop were smooth and within the supply, and no solver, integration method, step or tolerance changed it. Cause: the kit's `pw2dn` and `ps2dn` models give `cj` per square micron but `rs = 900e-12`, a value written for an area in square metres, so with the area in square microns ngspice joins every junction to an inner node through about 1e11 S (7e-12 ohm). Next to femtofarads and the 1e-12 S of `gmin` the matrix is too badly conditioned for the current of the supply to converge. The same models were in the schematic of the first cut, where they did not happen to stop a run. Fix: `make core-netlist` writes the two kit subcircuits again with the `rs` line left out and everything else unchanged (`build/extracted/junction_models.spice`), and the netlist with junctions uses them. The resistance removed is a few picoohms. `tests/test_core_junctions.py` checks that only that line differs from the kit's file.
+
+## Model parameters silently not loaded
+
+The first model bench at tt printed a transmit loss 0.06 dB and a receive loss 0.13 dB below the transistors, with an isolation of 233 dB. Icarus had stopped at every `case` on the parameter names (`%cmp/u operand width mismatch` in `model.log`) and gone on with the model's built-in values, so the figures came from placeholder parameters while every step reported success. Fix: the parameter file is read with an `if` chain on the names, a name that is not known stops the run, and the count of names must be exact. `tests/test_model.py` runs the model on a parameter file far from the defaults and checks its loss and compression against closed forms, so a file that is not read fails there.
+
+## Clipping arms rang about their fixed point
+
+The model finds the clip conductance of each off arm from the swing across it, and the swing from the clip conductance. Plain iteration, damped by half, rang without converging above 21 dBm at tt (a slope of 1/7.6 ohm against a 50 ohm node), and halving the step on a growing correction still failed at 24 dBm. Because more clip always means less swing, each arm's clip has one root, which is now found by bisection with the other arms held, and the arms are swept until none moves. The model stops with an error when no fixed point is found.
+
+## Gates of an off stack are not first order
+
+The gate time constant was first fitted from the response of each gate to its control source with the arm off and on. With the arm off, the gates of a stack couple to the floating bodies and inner nodes, and a first-order fit missed the middle gate of `tx_shunt` by 0.16 at tt (bound 0.05). With the arm on, every gate fits a first-order response within 0.001, at 8.2 to 8.8 ns at tt. The model takes the on-state fit, which is the slower of the two.
