@@ -55,7 +55,7 @@ this tree, or says that it is not built yet.
      - The make step goes to the mode that the synchroniser holds at the end
        of the dwell, and no make comes before a real sample after reset.
      - ``function`` (second edge inside a dwell, release with ``tx_en``
-       high); ``tests/seq/seq_tb.sv`` with short pulses.
+       high); ``benches/seq_bench.sv`` with short pulses.
    * - R5
      - The planted dwell fault could pass, because the off-going gate is
        below Vth within 17 ns and no overlap is seen.

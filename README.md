@@ -122,7 +122,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `cells/` | the blocks as hand-written SPICE, one a file |
 | `layout/` | the Magic script that draws the switch core |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, and the Icarus testbenches of the model and the sequencer |
 | `measure/` | measurement scripts that the benches' post steps run |
 | `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots and the results table |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
