@@ -227,7 +227,7 @@ module seq_bench;
   end
 
   // model gain once settled. Five of the slowest gate time constants bring the receive loss,
-  // the slowest to settle, within 0.003 dB of its final value (0.05 dB is reached after 20 ns)
+  // the slowest to settle, within 0.003 dB of its final value (0.05 dB is reached after 23 ns)
   realtime settle_time;
   realtime outputs_moved_at = 0.0;
   int output_moves = 0;

@@ -113,3 +113,37 @@ The loss and isolation come from an AC analysis and carry no step error. The ste
 ## Sequencer
 
 The sequencer is a two-flop synchroniser on `tx_en`, a two-bit state `{tx, rx}` with the written encoding kept, and a two-bit dwell counter, 20 cells of `sky130_fd_sc_hd` after synthesis. Each series enable is its own state bit with the other bit clear, and each shunt enable is the complement of its own series enable. A mode change breaks at once to isolate and makes after exactly `DWELL` (2) clocks, toward the mode that the synchroniser holds at that moment. After reset release it makes on the fourth clock edge.
+
+## Sequencer bench
+
+`benches/seq_bench.sv` (top `seq_bench`) drives the model top `gleam_antenna` at a supply of 1.8 V, with `rtl/seq.sv` inside it, from a 32 MHz clock and a fixed seed. `benches/seq_reset.sv` (top `seq_reset`) is the reset test. `measure/seq_bench.py` compiles each with Icarus, runs it, and prints `failures` and `unknown_outputs`. It is the `seq_bench` bench of `signoff/gleam_antenna.toml`, judged by `logic_bench` and `logic_reset` at the typical corner alone, because no process corner applies in Icarus. The script fails when a compile or a run fails or a figure line is missing or unreadable.
+
+The stimulus holds the sequencer's directed cases (reset before the first clock, mode edges 1 ns and late after a clock edge, a second edge inside the dwell, three edges, pulses shorter than a clock and across an edge, resets in receive, inside the dwell, held and short). It adds mode edges on a clock edge and 1 ps, 0.1, 0.5 and 1 ns before and after one, both ways, and a second edge at the same offsets from the break edge. Resets are placed 3 ns after a make and after a break, while the gates still move. The clock is held low for 5 us from a make with a mode edge while stopped, held high for 5 us inside the dwell, and stopped through a reset and its release. A random run of 1500 cycles with seed 1234 follows, with mode edges 2 to 27 ns after a clock edge, within 1 ns of the next one or on it, short pulses and short resets.
+
+| check | rule |
+|---|---|
+| mode | every clock, the four enables form isolate, transmit or receive, and none is unknown |
+| series enables | `tx_series_on` and `rx_series_on` are never both high |
+| series arms | the model's `txser` and `rxser` conduction are never both above 0.01, sampled between its 0.25 ns steps |
+| dwell | a make follows its break by `DWELL` clocks, and `DWELL` + 2 clocks after reset release |
+| mode made | each make goes to the mode that a reference synchroniser holds, and nothing moves without a mode change |
+| transmit | ant_out/tx within 0.05 dB of the settled transmit gain, rx/ant below -30 dB |
+| receive | rx/ant within 0.05 dB of the settled receive gain |
+| isolate | ant_out/tx and rx/ant below -20 dB |
+
+A mode edge in the same time step as a clock edge may be sampled either way. For such an edge the reference synchroniser takes the level that the sequencer's first stage holds, after checking that it is one of the two.
+
+The gains are read every 10 ns once the enables have held still for five of the model's slowest gate time constants (44 ns). The receive loss settles last. Probed every 5 ns after a make, once while the bench was written, it was within 0.05 dB of its final value 23 ns after the make and within 0.003 dB after 43 ns. The settled gains are taken from the model at the start of the run. A tone of -10 dBm is put on `tx` and then on `ant`, one at a time, because the model adds in amplitude the waves that reach `rx` from both ports.
+
+The reset test checks the four enables, `ant_out` and `rx` every 0.5 ns from the assertion of `rst_n` to the first clock edge, 1 ns after that edge, after three more clocks in reset and after twelve clocks past the release. An output that is x or z, or a real output that is NaN or infinite, counts once at each check. A tone of -10 dBm is on `tx` and `ant` throughout, and `tx_en` toggles every 97.3 ns once it has a level.
+
+| case | `rst_n` | `clk` | `tx_en` |
+|---|---|---|---|
+| `at_power_up` | low from time 0 | x until 10 ns, then low and running | x until 20 ns, then toggling |
+| `clock_from_x` | low from time 0 | x until 5 ns, then a rising edge from x | x until 40 ns, then toggling |
+| `late_reset` | high from time 0, low at 200.3 ns | running from time 0 | x until 50 ns, then toggling |
+| `reset_from_x` | x from time 0, low at 100.3 ns | running from time 0 | toggling from time 0 |
+
+The model reads an enable that is x or z as off, so its outputs stay finite while the sequencer's are unknown. The reset test therefore counts the enables themselves.
+
+In the `signoff sim signoff/gleam_antenna.toml seq_bench --corner tt` of 2026-12-23 12:28 UTC, which took 13.5 s, the bench made 2745 checks of the mode and 6066 of the gain (1580 in isolate, 2814 in transmit and 1672 in receive), with 45 mode edges on a clock edge, and printed `failures = 0`. The settled gains were -0.5033 dB in transmit and -0.7180 dB in receive, from the model. The reset test made 151 checks of 6 outputs and printed `unknown_outputs = 0`. With the planted fault `seq_no_dwell` applied to a copy of the project, the same command printed `failures = 332` and `unknown_outputs = 0`, the first failure being a make one clock after its break.
