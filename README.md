@@ -125,7 +125,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `layout/` | the Magic script that draws the switch core |
 | `rtl/` | the sequencer |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, and the Icarus testbenches of the model and the sequencer |
 | `measure/` | measurement scripts that the benches' post steps run |
 | `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots, the results table and the Touchstone files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
