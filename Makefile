@@ -13,7 +13,7 @@ RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme touchstone model-sweep clean-seq flow
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme datasheet touchstone model-sweep clean-seq flow
 
 all: seq
 
@@ -85,9 +85,23 @@ model-sweep: venv core-netlist
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4 --out $(MODEL_RUNS)
 	$(PYTHON) scripts/model_sweep.py --runs $(MODEL_RUNS)/spec --corners $(MODEL_CORNERS) -o build/model
 
-# the datasheet's plots, from the run folders of the last whole signoff run
+# the datasheet's tables and plots, from the run folders of the last whole signoff run; the model
+# bench may come from a run of its own (DATASHEET_MODEL_RUNS with DATASHEET_MODEL_LABEL), and the
+# plot of compression takes transistor points above 12 dBm from a compression_sweep record run
+# (DATASHEET_POINTS with DATASHEET_POINTS_LABEL)
+DATASHEET_RUNS ?= build/signoff/gleam_antenna/spec
+DATASHEET_MODEL_RUNS ?=
+DATASHEET_MODEL_LABEL ?=
+DATASHEET_POINTS ?=
+DATASHEET_POINTS_LABEL ?=
+DATASHEET_MODEL = $(if $(DATASHEET_MODEL_RUNS),--model-runs $(DATASHEET_MODEL_RUNS) --model-label "$(DATASHEET_MODEL_LABEL)")
+DATASHEET_EXTRA_POINTS = $(if $(DATASHEET_POINTS),--points $(DATASHEET_POINTS) --points-label "$(DATASHEET_POINTS_LABEL)")
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL)
+
 plots: venv layout
-	$(PYTHON) scripts/datasheet_plots.py --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL) $(DATASHEET_EXTRA_POINTS)
 	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/switch_core.gds -rd png=doc/switch_core.png
 
 # the results table of README.md, from the last whole signoff run

@@ -1,0 +1,3 @@
+* The cells of bench compression
+* switch_core, extracted by the project
+* switch_core

@@ -1,0 +1,17 @@
+# datasheet
+
+<!-- electrical: written by scripts/datasheet.py; edit the script, not this table -->
+old electrical
+<!-- end of electrical -->
+
+between
+
+<!-- return loss: written by scripts/datasheet.py; edit the script, not this table -->
+old return loss
+<!-- end of return loss -->
+
+<!-- model: written by scripts/datasheet.py; edit the script, not this table -->
+old model
+<!-- end of model -->
+
+after
