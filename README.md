@@ -93,7 +93,7 @@ The rows are signed off on Magic's linear well capacitance, because signoff refu
 
 ![turnaround at tt](doc/turnaround.png)
 
-The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core.
+The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core. The datasheet, `doc/datasheet.md`, adds the return loss of every port, the model's compression curve and the model against the transistors, in tables written by `make datasheet` (`scripts/datasheet.py`).
 
 The rows not yet built (the model and the sequencer's own bench) and every unmet figure or open item are listed in `signoff/pending`, which CI prints.
 
@@ -115,7 +115,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 
 `make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes the s-parameters of each mode and corner into `build/touchstone`, one Touchstone file each (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance and the schematics of the drivers, whose inputs are held by sources through 1 kohm. The extraction has capacitance but no wire inductance. The target took 6 s on two cores (`make touchstone` of 2026-12-23 12:01 UTC).
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make flow` takes the sequencer through the OpenROAD flow into `build/flow` as the `seq_flow` bench does, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make flow` takes the sequencer through the OpenROAD flow into `build/flow` as the `seq_flow` bench does, `make plots` redraws the plots from the last whole run, `make datasheet` rewrites the tables of the datasheet and `make readme` rewrites the results table; their results are in `doc/records.md`.
 
 ## Layout of the tree
 
@@ -127,8 +127,8 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice testbenches |
 | `measure/` | measurement scripts that the benches' post steps run |
-| `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots, the results table and the Touchstone files |
+| `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots, the results table, the datasheet's tables and the Touchstone files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `records/` | configuration of recorded runs outside CI |
 | `tests/` | tests, their cases and the planted faults |
-| `doc/` | design notes, review, records and design failures |
+| `doc/` | datasheet, design notes, review, records and design failures |

@@ -1,0 +1,194 @@
+# gleam-antenna datasheet
+
+gleam-antenna is a single-pole double-throw transmit/receive switch for the 2.4 GHz radio of a wireless microcontroller on SKY130. One antenna pin (`ant`) serves both the power amplifier (`tx`) and the LNA (`rx`). The switch is series-shunt with resistive body floating. Every switch device is an `nfet_01v8` in deep n-well with its own `res_high_po` gate and body resistors, and the two arms that are off in transmit (`tx_shunt` and `rx_series`) are stacks of three devices, so that 12 dBm of transmit input passes with the off gates at 0 V. Four inverter-chain drivers turn the arms over, and a break-before-make sequencer clocked at 32 MHz passes through an isolate state on every mode change, so the two series arms are never on together. Every port is at 0 V DC, and no negative supply or charge pump is used.
+
+```
+                 ctl_txser            ctl_rxser
+                     |                    |
+   tx o----+----[ tx_series ]----+----[ rx_series x3 ]----+----o rx
+           |                     |                         |
+     [ tx_shunt x3 ]            ant                  [ rx_shunt ]
+           |                                               |
+          vss     ctl_txsh                     ctl_rxsh   vss
+
+   tx_en --> seq (32 MHz, rst_n) --> 4 x ctrl_driver --> ctl_*
+```
+
+The tables between the generated markers are written by `make datasheet` (`scripts/datasheet.py`) and the plots by `make plots` (`scripts/datasheet_plots.py`, `scripts/layout_plot.py`). The rest of this document is written by hand.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `ant` | inout | antenna, 50 ohm, 0 V DC |
+| `tx` | input | from the power amplifier, 50 ohm, 0 V DC |
+| `rx` | output | to the LNA, 50 ohm, 0 V DC |
+| `tx_en` | input | mode, high selects transmit, asynchronous to `clk` |
+| `clk` | input | 32 MHz sequencer clock |
+| `rst_n` | input | asynchronous reset, low holds the switch in isolate |
+| `vdd` | supply | 1.62 to 1.98 V, also biases the deep n-wells |
+| `vss` | ground | RF and digital ground |
+
+## States and timing
+
+| state | `tx_series` | `tx_shunt` | `rx_series` | `rx_shunt` |
+|---|---|---|---|---|
+| isolate (reset, and every mode change) | off | on | off | on |
+| transmit | on | off | off | on |
+| receive | off | on | on | off |
+
+A change of `tx_en` passes through a two-flop synchroniser, so the sequencer acts on it at the second rising edge of `clk` after the change. At the next edge it breaks to isolate, which turns the series arm of the old path off and its shunt arm on. It holds isolate for `DWELL` = 2 clocks (62.5 ns) and then makes the new mode, turning the new path's series arm on and its shunt arm off. The make therefore follows the edge of `tx_en` by four to five clocks (125 to 156 ns), depending on where the edge falls in the clock period. The drivers then charge the gates of the arms being turned on through their gate resistors, which the model fits as first-order with time constants of 7.6 to 9.8 ns over the corners (model bench of 2026-12-23 12:08 UTC, fitted on the extracted core), and the path settles to its final loss.
+
+The turnaround rows below measure the whole sequence on the transistors with the sequencer acting, from the edge of `tx_en` to within 0.1 dB of the final loss. The testbench places the edge 1 ns after a rising clock edge, which gives the longest latency. After `rst_n` is released, the sequencer makes the mode that `tx_en` selects at the fourth rising edge of `clk`. `tx_en` needs no timing relation to `clk`. If it changes again during isolate, the make goes to the mode that the synchroniser holds at that moment, and a change that lasts less than one clock period can be missed.
+
+![turnaround at tt](turnaround.png)
+
+The plot shows the gain per RF cycle through both turns at tt, with the edge of `tx_en` marked. Its title names the run and the netlist.
+
+## Operating conditions
+
+| condition | minimum | typical | maximum |
+|---|---|---|---|
+| supply `vdd` (V) | 1.62 | 1.80 | 1.98 |
+| temperature (C) | -40 | 27 | 85 |
+| clock `clk` (MHz) | | 32 | |
+| available power at `tx` (dBm) | | | 12 |
+
+The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the resistors and capacitors high at the slow corners and low at the fast one.
+
+## Electrical characteristics
+
+<!-- electrical: written by scripts/datasheet.py; edit the script, not this table -->
+
+Figures of the signoff run of 2026-12-23 08:00 UTC, and the rows of the model bench from the signoff sim of 2026-12-23 12:08 UTC (make model-sweep), at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
+
+The source column names the netlist of the switch core in each bench, as the run's own cells file records it. Extracted core is the drawn core as Magic extracts it, with its parallel fingers merged and the straps' resistance at its ports. The netlist column of signoff's values.csv uses other words. It says configured for a bench that simulates the netlist that the configuration names for its cell, here the extracted core alone. It says schematic for every row of a run in which any block is simulated from its schematic, as the drivers are here, and the sequencer's netlist of kit cells where a bench holds it.
+
+| row | parameter | min | typ | max | unit | limit | over | source |
+|---|---|---|---|---|---|---|---|---|
+| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.5021 | 0.5021 | 0.6353 | dB | at most 1.5 | 4 corners | extracted core |
+| `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.7397 | 0.7397 | 0.9383 | dB | at most 1.8 | 4 corners | extracted core |
+| `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 | 44.06 | 44.06 | dB | at least 25 | 4 corners | extracted core |
+| `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 | 44.06 | 44.06 | dB | at least 30 | 4 corners | extracted core |
+| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01062 | 0.01062 | 0.01795 | dB | at most 1 | 4 corners | extracted core |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01059 |  | 0.01065 | dB | at most 1 | 10 samples at tt | extracted core |
+| `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 166.1 | 166.5 | 171.4 | ns | at most 250 | 4 corners | extracted core |
+| `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 167.3 | 170.2 | 176.7 | ns | at most 250 | 4 corners | extracted core |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.002947 |  | 0.003171 | uA | at most 1 | tt only (3 figures) | extracted core |
+| `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
+| `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | 4 corners | extracted core |
+| `model_tx_il` | model minus transistor Tx-mode insertion loss | -0.000951 | 0.00104 | 0.005298 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
+| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.0257 | -0.02393 | -0.02393 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
+| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 23.65 | 24.08 | 24.64 | dBm | at least 15 | 4 corners | model |
+| `logic_bench` | self-checking sequencer bench around the switch model | not run | | |  | at most 0 | | |
+| `logic_reset` | outputs that are unknown after reset | not run | | |  | at most 0 | | |
+| `flow_violations` | routing and antenna violations of the routed sequencer | not run | | |  | at most 0 | | |
+| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | not run | | | ns | at least 0 | | |
+| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | not run | | | ns | at least 0 | | |
+| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | not run | | | ns | at least 0 | | |
+| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | not run | | | ns | at least 0 | | |
+| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.06799 | 0.07274 | 0.08164 | V | at most 0.5 | 4 corners | extracted core |
+| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 | -0.05915 | -0.04983 | V | at least -0.5 | 4 corners | extracted core |
+| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.268 | 0.2772 | 0.2896 | V | at most 0.5 | 4 corners | extracted core |
+| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2465 | 0.2607 | 0.2675 | V | at most 0.5 | 4 corners | extracted core |
+| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from the model fit | 0.3399 | 0.3426 | 0.3495 |  | at most 0.4 | 4 corners | extracted core |
+| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from the model fit | 0.3377 | 0.3429 | 0.3493 |  | at most 0.4 | 4 corners | extracted core |
+| `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
+
+<!-- end of electrical -->
+
+### Return loss
+
+<!-- return loss: written by scripts/datasheet.py; edit the script, not this table -->
+
+Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 08:00 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+
+| mode | port | min (dB) | typ (dB) | max (dB) |
+|---|---|---|---|---|
+| transmit | `ant` | 18.16 | 18.79 | 18.89 |
+| transmit | `tx` | 18.25 | 18.84 | 18.96 |
+| transmit | `rx` | 1.451 | 1.459 | 1.987 |
+| receive | `ant` | 15.79 | 16.41 | 16.43 |
+| receive | `tx` | 2.774 | 2.79 | 3.867 |
+| receive | `rx` | 15.75 | 16.35 | 16.38 |
+
+<!-- end of return loss -->
+
+The port of the path that is off is loaded by its own shunt arm, which is on, so it reflects most of an incoming wave. The switch is reflective, not absorptive.
+
+![loss and isolation over the band](sparams.png)
+
+![return loss over the band](return_loss.png)
+
+The plots show the loss of both paths, the isolation and the return loss of the ports of the path that is on, over 2.40 to 2.50 GHz at the four corners. Their titles name the run and the netlist.
+
+### Stability and start-up
+
+The switch has no feedback amplifier and no self-biased block. The arms are passive devices set by their gates, the drivers are inverters and the sequencer is clocked logic that reset holds in isolate, so no stability or start-up figure applies.
+
+### Harmonics at 12 dBm
+
+<!-- placeholder: filled in by hand -->
+
+The second and third harmonics at `ant` with 12 dBm available at `tx` in transmit will be taken from the record of harmonics in `doc/records.md`. That record has not been made yet, so no figure is given here.
+
+### Switching transients
+
+<!-- placeholder: filled in by hand -->
+
+The peak voltages at `ant`, `tx` and `rx` while the switch turns over will be taken from the record of switching transients in `doc/records.md`. That record has not been made yet, so no figure is given here.
+
+## Real-number model
+
+`model/gleam_antenna.sv` is a real-number model of the switch for the chip's SystemVerilog simulations. Module `gleam_antenna` has the pins of the IP, contains the sequencer of `rtl/seq.sv`, and models the four arms, their drivers and the straps in `gleam_antenna_core` at one frequency (2.45 GHz). It compiles with Icarus Verilog (`iverilog -g2012`) together with `rtl/seq.sv`.
+
+| port | type | direction | description |
+|---|---|---|---|
+| `tx` | real | input | wave arriving from the power amplifier |
+| `ant` | real | input | wave arriving from the antenna |
+| `ant_out` | real | output | wave leaving at the antenna |
+| `rx` | real | output | wave leaving toward the LNA |
+| `tx_en`, `clk`, `rst_n` | logic | input | as on the IP |
+| `vdd` | real | input | supply (V) |
+
+The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns, and an off arm clips once the swing across it passes twice its threshold over its stack share.
+
+The model starts with the fit of the typical corner. `+gleam_params=FILE` loads the fit of another corner, a file of name and value pairs that the model bench writes as `model.params` in each corner's run folder (`build/signoff/gleam_antenna/spec/model/CORNER/model.params` after a whole run, or under `build/signoff/gleam_antenna.model_sweep` after `make model-sweep`). The file must give each of the 109 parameters once, and the model stops on an unknown name or on any other count.
+
+<!-- model: written by scripts/datasheet.py; edit the script, not this table -->
+
+The model's figures come from the model bench of the signoff sim of 2026-12-23 12:08 UTC (make model-sweep), which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 08:00 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+
+| figure | unit | model min | model typ | model max | transistors min | transistors typ | transistors max |
+|---|---|---|---|---|---|---|---|
+| Tx-mode insertion loss, tx to ant | dB | 0.5034 | 0.5034 | 0.6351 | 0.5023 | 0.5023 | 0.6356 |
+| Rx-mode insertion loss, ant to rx | dB | 0.718 | 0.718 | 0.9152 | 0.742 | 0.742 | 0.9409 |
+| antenna-to-Rx isolation in Tx mode | dB | 42.26 | 45.61 | 45.61 | 41.16 | 44.11 | 44.11 |
+| Tx-mode gain compression at 12 dBm available input | dB | 0 | 0 | 0 | 0.01062 | 0.01062 | 0.01795 |
+| Tx input P1dB | dBm | 23.65 | 24.08 | 24.64 | not simulated |  |  |
+
+<!-- end of model -->
+
+The model clips an off arm only once the swing across it passes its hold swing, so it gives no compression at 12 dBm, where the transistor transient shows a small one.
+
+![compression of the model](compression.png)
+
+The plot shows the model's gain compression against the available power at `tx` from 0 to 25 dBm at each corner, with the transistor points that its title names.
+
+## Touchstone files
+
+`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes one Touchstone file for each mode and corner into `build/touchstone` (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance and the schematics of the drivers. The extraction has capacitance but no wire inductance, so the chip's own routing to the pins must be added.
+
+## Layout
+
+`make layout` draws the switch core into `build/layout/switch_core.gds`, 145.4 x 65.9 um. It contains the four arms with their gate, body and drain-source resistors, the balancing capacitors of the stacks and the deep n-well returns. The drivers (`cells/ctrl_driver.spice`) and the sequencer (`rtl/seq.sv`, taken through the OpenROAD flow by `make flow`) are not part of the drawn core.
+
+| pin | layer |
+|---|---|
+| `ant`, `tx`, `rx`, `vss` | metal3 |
+| `ctl_txser`, `ctl_txsh`, `ctl_rxser`, `ctl_rxsh` | metal2 |
+| `vdd` | metal1 |
+
+A `ctl_*` pin high turns its arm on. At 12 dBm the transmit path carries 25 mA peak, and the chip's wiring to `tx` and `ant` must be sized for it. The netlist for simulation is `build/extracted/switch_core_merged.spice` from `make core-netlist`, with `cells/core_straps.spice` in series with its ports as `cells/gleam_antenna.spice` places it.
+
+![drawn core](switch_core.png)
