@@ -13,7 +13,8 @@ RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:
-.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions plots readme clean-seq
+.PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions harmonics \
+	switching plots readme clean-seq
 
 all: seq
 
@@ -50,6 +51,14 @@ signoff: venv seq core-netlist
 # a transmitter still driving 12 dBm through the turn to receive, once at each corner
 pa-driving: venv seq core-netlist
 	signoff sim records/pa_driving.toml pa_driving
+
+# second and third harmonics at ant in transmit, at 0 and 12 dBm, two corners at a time
+harmonics: venv core-netlist
+	signoff sim records/harmonics.toml harmonics -j 2
+
+# peaks on the rf ports at each mode change, with no rf input, two corners at a time
+switching: venv seq core-netlist
+	signoff sim records/switching.toml switching -j 2
 
 # every bench on the core with the kit's well junctions added, which signoff refuses as an extraction
 junctions: venv seq core-netlist

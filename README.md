@@ -113,7 +113,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 
     make test
 
-`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make junctions` runs every bench on the core with the kit's well junctions added, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
+`.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make harmonics` and `make switching` run the datasheet's harmonics at `ant` and the transients that each mode change puts on the RF ports, `make junctions` runs every bench on the core with the kit's well junctions added, `make plots` redraws the plots from the last whole run, and `make readme` rewrites the results table; their results are in `doc/records.md`.
 
 ## Layout of the tree
 

@@ -1,6 +1,6 @@
 # Recorded runs
 
-The figures of the first four sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The drivers and the sequencer are simulated from their schematics. The last sections keep the runs of the first cut, which come from the schematic.
+The figures of the first six sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The drivers and the sequencer are simulated from their schematics. The last sections keep the runs of the first cut, which come from the schematic.
 
 ## Full sign-off run on the extracted core, 2026-12-23
 
@@ -90,6 +90,74 @@ Every figure is inside its limit. The idle current at ff_hot_1v62 is junction an
 | peak at `rx` in isolate (mV) | 14.0 | 12.7 | 14.0 | 13.4 |
 
 The on `tx_shunt` stack holds `tx` to 0.48 V at most, so the off `tx_series` device stays off. What reaches `rx` in isolate and receive is set by the model of the straps, not by the switch. `core_straps` puts one 0.359 ohm in the ground return that both shunt arms share, so the PA's current of about 35 mA peak through the on `tx_shunt` lifts the ground of the on `rx_shunt` by about 12.6 mV (a waveform rerun of the tt deck, read by hand). The drawn straps of the two shunt arms reach the `vss` label apart, so the figure overstates the coupling; the schematic of the first cut, with no shared strap, gave 58 to 113 uV. The 52 fF that the layout adds between `tx` and `ant` across the off `tx_series` doubles the peak at `ant` in receive against the first cut.
+
+## Harmonics at ant in transmit, on the extracted core
+
+`make harmonics` (`signoff sim records/harmonics.toml harmonics -j 2`), started 12:42 UTC on 2026-12-23 on the extracted core, with the drivers from their schematic and their inputs held in transmit by sources through 1 kohm, as in `compression`; the sequencer is not in this bench. Each corner runs the deck twice, at 0 and 12 dBm available into `tx` from 50 ohm with `ant` and `rx` on 50 ohm, for 20 ns at 0.1 ps steps. `measure.harmonics` fits the fundamental and the second and third harmonics of `ant` over the last 20 cycles, and fails if they moved by more than 0.5 dB from the 20 cycles before. A corner took about 80 s from deck written to figures read, two corners at a time. Not a sign-off: the specification has no row for harmonics, and the figures were read by hand.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `h2_dbc`, second harmonic at 12 dBm (dBc) | -63.7 | -61.5 | -63.9 | -62.5 |
+| `h3_dbc`, third harmonic at 12 dBm (dBc) | -73.0 | -69.4 | -71.7 | -71.1 |
+| `h2_low_dbc`, second harmonic at 0 dBm (dBc) | -78.7 | -76.9 | -79.3 | -77.3 |
+| `h3_low_dbc`, third harmonic at 0 dBm (dBc) | -83.1 | -74.2 | -85.0 | -73.0 |
+| `h2_slope`, 0 to 12 dBm (dB per dB) | 1.25 | 1.28 | 1.28 | 1.23 |
+| `h3_slope`, 0 to 12 dBm (dB per dB) | 0.84 | 0.41 | 1.11 | 0.16 |
+
+Relative to the fundamental, a second-order product rises 1 dB for each dB of drive and a third-order product 2 dB, and a fixed floor falls 1 dB. The second harmonics are the circuit's own in the kit's models. The third harmonics are not a third-order product at any corner, and they are the model's figures rather than a forecast of the silicon, for the reasons below.
+
+### Floor of the simulation
+
+The floor was looked for at tt, and at ff_hot where the third harmonic rises least, between 12:47 and 13:03 UTC. The decks that signoff wrote for the run above were run by hand with one drive each and signoff's own start-up file, and read as `measure.harmonics` reads them (last 20 cycles of 20 ns).
+
+| drive (dBm) | -10 | 0 | 6 | 12 |
+|---|---|---|---|---|
+| second harmonic at tt (dBc) | -87.1 | -78.7 | -70.5 | -63.7 |
+| third harmonic at tt (dBc) | -79.0 | -83.1 | -80.6 | -73.0 |
+| second harmonic at ff_hot (dBc) | -77.9 | -77.3 | -69.0 | -62.5 |
+| third harmonic at ff_hot (dBc) | -69.7 | -73.0 | -76.9 | -71.1 |
+
+| change at tt, against 0.1 ps, trapezoidal, default tolerances, 0.1 fF `cshunt` | second at -10 dBm | third at -10 dBm | second at 12 dBm | third at 12 dBm |
+|---|---|---|---|---|
+| none (dBc) | -87.08 | -78.96 | -63.67 | -72.98 |
+| 0.05 ps steps | -87.09 | -78.97 | -63.69 | -72.92 |
+| 1 ps steps | | | -63.54 | -73.32 |
+| `reltol` 1e-5, `abstol` 1e-15, `vntol` 1e-9 | -87.03 | -78.93 | -63.69 | -72.92 |
+| Gear integration | -87.08 | -78.95 | -63.68 | -72.95 |
+| no `cshunt` | -87.23 | -78.93 | -63.81 | -73.03 |
+| window ending at 10 ns, not 20 ns | -87.15 | -78.95 | -63.74 | -72.86 |
+
+At ff_hot and 0 dBm, 0.05 ps steps and the tighter tolerances moved either harmonic by 0.06 dB at most. Below 1 ps, no change of step, tolerance, integration, `cshunt` or window moves a harmonic by more than 0.15 dB, and the window ending at 10 ns shows that the start-up transient is over. The simulation's own floor therefore lies below every level read, the lowest being -87 dBc. The fit itself reads the harmonics of the pure source more than 200 dB down.
+
+Every figure here comes from decks run with signoff's start-up file, which selects ngspice's HSPICE compatibility (`ngbehavior=hsa`). The same decks run without it read the second harmonic 1 to 3 dB lower and the third at -10 dBm 12 dB lower (-91 dBc at tt), with the step, tolerances and method again moving nothing. The low-drive part of the third harmonic described below therefore depends on how ngspice reads the netlist, and which element carries it was not found.
+
+The second harmonic rises 0.84, 1.36 and 1.13 dB per dB from -10 to 12 dBm at tt, as a second-order product with some higher order near the top. At ff_hot it stays near -78 dBc from -10 to 0 dBm and then rises as at tt. That low-drive level, about 15 dB below the figure at 12 dBm, was not traced; as a fixed level it would move the figure by 0.4 dB at most.
+
+Two parts of the model set the third harmonic, and neither is the solver:
+
+- The on `tx_series` device. Run alone at 12 dBm, with plain 80 kohm and 130 kohm resistors standing for its gate and body resistors and 50 ohm on each side, it gave -72.7 dBc at tt and -70.7 dBc at ff_hot, within 0.4 dB of the whole circuit, and its third harmonic fell only 1 dB per dB from -20 to 12 dBm at tt. A DC sweep of the device with its drain and source driven apart about 0 V shows a term in Vds·|Vds| in the kit's BSIM4 model. Such a term, which a symmetric device does not have, gives odd harmonics that fall 1 dB per dB. The third harmonic at 12 dBm is therefore what this model gives, and it says little about the silicon's.
+- A broad set of odd harmonics at low drive, falling slowly with their order (at ff_hot and 0 dBm the fifth, seventh and ninth 3, 6 and 9 dB below the third), whose level grows far slower than the drive and is highest at the hot corners. At ff_hot the third read 31 uV at `ant` at -10 dBm and 67 uV at 0 dBm. The off `tx_shunt` arm alone (its schematic, driven from 25 ohm) shows the same set at ff_hot, with the third at -77 dBc at -10 dBm. This is the mark of a current that saturates within the swing, such as the leakage of the off devices. It was not traced further. It sets the third harmonic at 0 dBm at ss_hot and ff_hot, and the rise at -10 dBm at tt. If it keeps its level at 0 dBm up to 12 dBm, it moves the third harmonic at 12 dBm by up to 2 dB at ff_hot, 1.3 dB at ss_hot, 0.7 dB at tt and 0.5 dB at ss_cold.
+
+The record is therefore short of a third harmonic that can be read as the switch's. The figures in the table are those of the kit's models, set mostly by the first part and shifted by up to 2 dB by the second.
+
+On the present schematic (`signoff sim records/harmonics.toml harmonics --corner tt --schematic`, 12:56 UTC) the same deck read the second harmonic at -87.6 dBc at 0 dBm and -77.1 dBc at 12 dBm, and the third at -82.1 and -72.5 dBc. The extracted core's second harmonic at 12 dBm is 13 dB above the schematic's, which was not traced.
+
+## Switching transients on the RF ports, on the extracted core
+
+`make switching` (`signoff sim records/switching.toml switching -j 2`), started 12:58 UTC on 2026-12-23 on the extracted core, with the drivers and the sequencer's kit cells from their schematics. The whole circuit starts in reset with `tx_en` high and makes transmit at 131 ns. `tx_en` falls at 224.75 ns and rises at 506 ns, each 1 ns after a rising clock edge, and each change passes through isolate. No RF source is connected, and `tx`, `ant` and `rx` are each on 50 ohm. Each figure is the largest magnitude on the port over the nine clocks (281.25 ns) after the mode edge. A corner took about 90 s, two corners at a time. Not a sign-off: the specification has no row for this case, and the figures were read by hand.
+
+| peak (mV) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| transmit to receive, `tx` (`to_rx_peak_tx_mv`) | 2.22 | 1.65 | 1.60 | 2.87 |
+| transmit to receive, `ant` (`to_rx_peak_ant_mv`) | 8.53 | 6.71 | 6.95 | 10.31 |
+| transmit to receive, `rx` (`to_rx_peak_rx_mv`) | 2.57 | 2.13 | 2.40 | 2.81 |
+| receive to transmit, `tx` (`to_tx_peak_tx_mv`) | 1.14 | 1.03 | 1.03 | 1.60 |
+| receive to transmit, `ant` (`to_tx_peak_ant_mv`) | 8.82 | 6.89 | 7.40 | 10.63 |
+| receive to transmit, `rx` (`to_tx_peak_rx_mv`) | 8.78 | 6.83 | 7.37 | 10.56 |
+
+Each peak comes at a gate edge of an arm: the break 93 ns after the mode edge or the make 156 ns after it, and a slower lobe about 8 ns after a make (at `rx` in the turn to receive, and at `tx` at ss_cold). The largest, 10.6 mV at `ant` at ff_hot, comes where the `rx_series` arm turns off. The peaks are positive in the turn to receive and negative in the turn back, and every port was within 5 uV of 0 V at the end of each window. In transmit before the first change, with the clock running, the ports held at most 13 uV (`steady_peak_*_mv`), at tt a smooth tail of the make out of reset.
+
+The drivers switch the `ctl_*` nets in 40 to 130 ps (10 to 90%, tt), and the sharpest port peak, at `tx` when transmit is made, lasts about as long. The deck steps at 20 ps at most with the truncation error held tight (`trtol` 0.1), which puts 10 to 27 points on each driver edge. Against fixed 5 ps steps (320 s at tt), every peak read within 0.4% at tt and at ff_hot (13:01 UTC). Fixed steps read that sharpest peak at 1.24 mV with 50 ps, 1.14 mV with 20 ps, 1.12 mV with 8 ps and 1.14 mV with 5 ps, and fixed 10 ps steps stopped with "timestep too small" at a clock edge.
 
 ## Core with the kit's well junctions
 
