@@ -336,7 +336,10 @@ module gleam_antenna_core (
     omega = 2.0 * PI * freq;
     for (int arm = 0; arm < 4; arm++)
       gate[arm] = 0.0;
-    update();
+    if (unknown_enable())
+      mark_unknown();
+    else
+      update();
   end
 
   // gates follow their drivers; the network is solved again only when a gate or a drive moved
@@ -350,22 +353,47 @@ module gleam_antenna_core (
       gate[arm] = target;
   endtask
 
-  always #(STEP_NS) begin
-    real held [0:3];
-    bit moved;
-    for (int arm = 0; arm < 4; arm++)
-      held[arm] = gate[arm];
-    follow(TXSER, on_txser);
-    follow(TXSH, on_txsh);
-    follow(RXSER, on_rxser);
-    follow(RXSH, on_rxsh);
-    moved = tx != tx_solved || ant != ant_solved;
-    for (int arm = 0; arm < 4; arm++)
-      moved |= gate[arm] != held[arm];
-    if (moved) begin
+  // an enable that is x or z leaves the arms unknown, so the outputs are not a number until it resolves
+  function automatic bit unknown_enable();
+    return (^{on_txser, on_txsh, on_rxser, on_rxsh}) === 1'bx;
+  endfunction
+
+  task automatic mark_unknown();
+    ant_out = $sqrt(-1.0);
+    rx = $sqrt(-1.0);
+    tx_solved = $sqrt(-1.0);
+  endtask
+
+  // the outputs answer an enable at once, from the gates as they stand
+  always @(on_txser, on_txsh, on_rxser, on_rxsh)
+    if (unknown_enable())
+      mark_unknown();
+    else if (tx_solved != tx_solved) begin
       tx_solved = tx;
       ant_solved = ant;
       update();
+    end
+
+  always #(STEP_NS) begin
+    real held [0:3];
+    bit moved;
+    if (unknown_enable())
+      mark_unknown();
+    else begin
+      for (int arm = 0; arm < 4; arm++)
+        held[arm] = gate[arm];
+      follow(TXSER, on_txser);
+      follow(TXSH, on_txsh);
+      follow(RXSER, on_rxser);
+      follow(RXSH, on_rxsh);
+      moved = tx != tx_solved || ant != ant_solved;
+      for (int arm = 0; arm < 4; arm++)
+        moved |= gate[arm] != held[arm];
+      if (moved) begin
+        tx_solved = tx;
+        ant_solved = ant;
+        update();
+      end
     end
   end
 

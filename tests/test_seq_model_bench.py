@@ -74,10 +74,10 @@ def test_reset_test_catches_a_state_without_reset(copy, tmp_path):
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    # four outputs unknown at every check of all four cases
+    # the four enables and both model outputs unknown at every check of all four cases
     checks = re.search(r"^seq_reset: 4 cases, (\d+) checks of 6 outputs", run.stdout, re.M)
     assert checks, run.stdout
-    assert read_figure(run.stdout, "unknown_outputs") == 4 * int(checks.group(1))
+    assert read_figure(run.stdout, "unknown_outputs") == 6 * int(checks.group(1))
 
 
 def fake_tools(folder, outputs, status=0):

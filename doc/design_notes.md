@@ -200,6 +200,6 @@ The reset test checks the four enables, `ant_out` and `rx` every 0.5 ns from the
 | `late_reset` | high from time 0, low at 200.3 ns | running from time 0 | x until 50 ns, then toggling |
 | `reset_from_x` | x from time 0, low at 100.3 ns | running from time 0 | toggling from time 0 |
 
-The model reads an enable that is x or z as off, so its outputs stay finite while the sequencer's are unknown. The reset test therefore counts the enables themselves.
+An enable that is x or z leaves the model's arms unknown, and `ant_out` and `rx` are then not a number until every enable resolves. The model answers a change of an enable at once, from its gates as they stand, so an output is never unknown after the enables have resolved.
 
 In the `signoff sim signoff/gleam_antenna.toml seq_bench --corner tt` of 2026-12-23 12:28 UTC, which took 13.5 s, the bench made 2745 checks of the mode and 6066 of the gain (1580 in isolate, 2814 in transmit and 1672 in receive), with 45 mode edges on a clock edge, and printed `failures = 0`. The settled gains were -0.5033 dB in transmit and -0.7180 dB in receive, from the model. The reset test made 151 checks of 6 outputs and printed `unknown_outputs = 0`. With the planted fault `seq_no_dwell` applied to a copy of the project, the same command printed `failures = 332` and `unknown_outputs = 0`, the first failure being a make one clock after its break.
