@@ -56,7 +56,7 @@ foreach dbm 16 20 24
   alter @vsrc[sin] = [ 0 $&vlarge 2.45e9 0 0 0 ]
   tran 2p 40n 0 0.1p
   let out = v(ant)
-  wrdata large_$dbm.dat src out
+  wrdata large_$dbm src out
 end
 .endc
 .end
