@@ -9,7 +9,7 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
-RUN_LABEL ?= signoff run of 2026-12-23 08:00 UTC
+RUN_LABEL ?= signoff run of 2026-12-23 14:56 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function
 
 .DELETE_ON_ERROR:

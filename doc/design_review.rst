@@ -83,9 +83,12 @@ this tree, or says that it is not built yet.
      - The model had no shunt-loss term, so its loss could miss the
        transistors by more than 0.25 dB.
      - medium
-     - Each arm's shunt conductance is to come from the real part of its
-       admittance in the block simulation.
-     - Not built yet: the model is listed in ``signoff/pending``.
+     - Each node's admittance to ground is fitted as g + jwc from the real
+       and imaginary parts of the extracted core's admittance, every arm off,
+       at the same corner, and the model's nodal equations carry g.
+     - ``model`` at every corner in the signoff run of 2026-12-23 14:56 UTC:
+       ``model_tx_il`` -0.001 to +0.005 dB, ``model_rx_il`` -0.026 to
+       -0.024 dB, against 0.25 dB.
    * - R9
      - Tx isolation at ss_hot was 5 to 8 dB optimistic, and the binding corner
        was wrong.
@@ -153,9 +156,14 @@ the same way, against the built first cut and the sign-off tool's own help.
      - The model's rows read zero whatever its equations say if the arms are
        fitted from the core's own Tx and Rx admittances.
      - high
-     - The arms are to be fitted from the core in states that are neither
-       mode.
-     - Not built yet: the model is listed in ``signoff/pending``.
+     - The arms are fitted from the extracted core in states that are
+       neither mode (every arm off, each arm on alone, controls on 200 ohm),
+       and the bench simulates the core with its straps in transmit and
+       receive for the comparison.
+     - ``model`` at every corner in the signoff run of 2026-12-23 14:56 UTC
+       (rows above, input P1dB 23.6 to 24.6 dBm); the model-moving fault
+       ``tx_shunt_top_capacitor_small`` raises the share of ``tx_shunt`` to
+       0.42 and lowers the model's P1dB by 1.6 to 1.8 dB (``doc/records.md``).
    * - L4
      - The recorded CI run already carried about 7000 CPU-seconds on 8 cores,
        with the layout, its checks and a third ``idle`` run still to come.

@@ -147,7 +147,7 @@ def record_points(folder, corners):
         if not corner_folder.is_dir():
             continue
         try:
-            figures = datasheet.read_log(corner_folder / "run.log", names)
+            figures = datasheet.read_log(corner_folder / "post.log", names)
         except datasheet.DatasheetError as error:
             raise PlotError(one_line(error))
         points[corner] = [figures[name] for name in names]

@@ -23,7 +23,7 @@ def test_record_points_of_the_corners_run(case):
 
 
 def test_record_point_missing_or_garbled_fails(case):
-    log = case / "points" / "compression_sweep" / "tt" / "run.log"
+    log = case / "points" / "compression_sweep" / "tt" / "post.log"
     text = log.read_text()
     log.write_text(text.replace("compression_24dbm_db = 0.9\n", ""))
     with pytest.raises(datasheet_plots.PlotError, match="compression_24dbm_db"):

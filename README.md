@@ -50,7 +50,7 @@ Every figure comes from the drawn core, extracted by Magic with its parallel fin
 
 <!-- results: written by scripts/readme_results.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 08:00 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` was simulated from its extracted layout and every other block from its schematic.
+Figures of the signoff run of 2026-12-23 14:56 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` was simulated from its extracted layout and every other block from its schematic.
 
 | row | about | worst | where | netlist | limit |
 |---|---|---|---|---|---|
@@ -65,20 +65,22 @@ Figures of the signoff run of 2026-12-23 08:00 UTC, worst over its corners and s
 | `idle_current` | static supply current with the clock stopped, in each mode | 0.003171 uA | tt | schematic | at most 1 |
 | `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
 | `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
-| `model_tx_il` | model minus transistor Tx-mode insertion loss | not run | | | at least -0.25 and at most 0.25 |
-| `model_rx_il` | model minus transistor Rx-mode insertion loss | not run | | | at least -0.25 and at most 0.25 |
-| `model_p1db` | Tx input P1dB from the model, stretch | not run | | | at least 15 |
-| `logic_bench` | self-checking sequencer bench around the switch model | not run | | | at most 0 |
-| `logic_reset` | outputs that are unknown after reset | not run | | | at most 0 |
-| `flow_violations` | routing and antenna violations of the routed sequencer | not run | | | at most 0 |
-| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | not run | | | at least 0 |
-| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | not run | | | at least 0 |
-| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | not run | | | at least 0 |
-| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | not run | | | at least 0 |
+| `model_tx_il` | model minus transistor Tx-mode insertion loss | 0.005298 dB | ff_hot | configured | at least -0.25 and at most 0.25 |
+| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.0257 dB | ss_hot | configured | at least -0.25 and at most 0.25 |
+| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 23.65 dBm | ff_hot | configured | at least 15 |
+| `logic_bench` | self-checking sequencer bench around the switch model | 0 | tt | configured | at most 0 |
+| `logic_reset` | outputs that are unknown after reset | 0 | tt | configured | at most 0 |
+| `flow_violations` | routing and antenna violations of the routed sequencer | 0 | tt | configured | at most 0 |
+| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | 4.377 ns | tt | configured | at least 0 |
+| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | 0.2741 ns | tt | configured | at least 0 |
+| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | 4.806 ns | tt | configured | at least 0 |
+| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | 0.1045 ns | tt | configured | at least 0 |
 | `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.08164 V | ff_hot | schematic | at most 0.5 |
 | `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 V | ff_hot | schematic | at least -0.5 |
 | `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.2896 V | ff_hot | schematic | at most 0.5 |
 | `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2675 V | ff_hot | schematic | at most 0.5 |
+| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from the model fit | 0.3495 | ss_cold | configured | at most 0.4 |
+| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from the model fit | 0.3493 | ff_hot | configured | at most 0.4 |
 | `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | tt | schematic | at most 0 |
 
 <!-- end of results -->
@@ -95,11 +97,11 @@ The rows are signed off on Magic's linear well capacitance, because signoff refu
 
 The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core. The datasheet, `doc/datasheet.md`, adds the return loss of every port, the model's compression curve and the model against the transistors, in tables written by `make datasheet` (`scripts/datasheet.py`).
 
-The rows not yet built (the model and the sequencer's own bench) and every unmet figure or open item are listed in `signoff/pending`, which CI prints.
+Every unmet figure or open item is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN on `signoff/gleam_antenna.toml` and SIGNOFF PASS on `signoff/switch_core.toml`, so gleam-antenna is not signed off. CI's run of the same tree took 919 s (`doc/records.md`).
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN on `signoff/gleam_antenna.toml`, whose one open item is the planted fault `tx_shunt_body_to_vss`, a listed miss, so gleam-antenna is not signed off. `signoff/switch_core.toml` ends SIGNOFF PASS. The time of each CI run is in `doc/records.md`.
 
 ## Use
 
@@ -124,6 +126,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `cells/` | the blocks as hand-written SPICE, one a file |
 | `layout/` | the Magic script that draws the switch core |
 | `rtl/` | the sequencer |
+| `model/` | the real-number SystemVerilog model of the switch |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice testbenches, and the Icarus testbenches of the model and the sequencer |
 | `measure/` | measurement scripts that the benches' post steps run |

@@ -60,7 +60,7 @@ The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold 
 
 <!-- electrical: written by scripts/datasheet.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 08:00 UTC, and the rows of the model bench from the signoff sim of 2026-12-23 12:08 UTC (make model-sweep), at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
+Figures of the signoff run of 2026-12-23 14:56 UTC, at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
 
 The source column names the netlist of the switch core in each bench, as the run's own cells file records it. Extracted core is the drawn core as Magic extracts it, with its parallel fingers merged and the straps' resistance at its ports. The netlist column of signoff's values.csv uses other words. It says configured for a bench that simulates the netlist that the configuration names for its cell, here the extracted core alone. It says schematic for every row of a run in which any block is simulated from its schematic, as the drivers are here, and the sequencer's netlist of kit cells where a bench holds it.
 
@@ -80,13 +80,13 @@ The source column names the netlist of the switch core in each bench, as the run
 | `model_tx_il` | model minus transistor Tx-mode insertion loss | -0.000951 | 0.00104 | 0.005298 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
 | `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.0257 | -0.02393 | -0.02393 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
 | `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 23.65 | 24.08 | 24.64 | dBm | at least 15 | 4 corners | model |
-| `logic_bench` | self-checking sequencer bench around the switch model | not run | | |  | at most 0 | | |
-| `logic_reset` | outputs that are unknown after reset | not run | | |  | at most 0 | | |
-| `flow_violations` | routing and antenna violations of the routed sequencer | not run | | |  | at most 0 | | |
-| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | not run | | | ns | at least 0 | | |
-| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | not run | | | ns | at least 0 | | |
-| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | not run | | | ns | at least 0 | | |
-| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | not run | | | ns | at least 0 | | |
+| `logic_bench` | self-checking sequencer bench around the switch model | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
+| `logic_reset` | outputs that are unknown after reset | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
+| `flow_violations` | routing and antenna violations of the routed sequencer | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
+| `flow_setup_slow` | setup slack at the slow corner with a 5% derate | 4.377 | 4.377 | 4.377 | ns | at least 0 | tt only | schematic |
+| `flow_hold_slow` | hold slack at the slow corner with a 5% derate | 0.2741 | 0.2741 | 0.2741 | ns | at least 0 | tt only | schematic |
+| `flow_setup_fast` | setup slack at the fast corner with a 5% derate | 4.806 | 4.806 | 4.806 | ns | at least 0 | tt only | schematic |
+| `flow_hold_fast` | hold slack at the fast corner with a 5% derate | 0.1045 | 0.1045 | 0.1045 | ns | at least 0 | tt only | schematic |
 | `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.06799 | 0.07274 | 0.08164 | V | at most 0.5 | 4 corners | extracted core |
 | `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 | -0.05915 | -0.04983 | V | at least -0.5 | 4 corners | extracted core |
 | `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.268 | 0.2772 | 0.2896 | V | at most 0.5 | 4 corners | extracted core |
@@ -101,7 +101,7 @@ The source column names the netlist of the switch core in each bench, as the run
 
 <!-- return loss: written by scripts/datasheet.py; edit the script, not this table -->
 
-Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 08:00 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 14:56 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | mode | port | min (dB) | typ (dB) | max (dB) |
 |---|---|---|---|---|
@@ -128,15 +128,26 @@ The switch has no feedback amplifier and no self-biased block. The arms are pass
 
 ### Harmonics at 12 dBm
 
-<!-- placeholder: filled in by hand -->
+The second and third harmonics at `ant` in transmit, with 12 dBm available at `tx` from 50 ohm, come from the extracted core in `make harmonics` of 2026-12-23 12:42 UTC (`doc/records.md`). The simulation's own floor was shown to lie below -87 dBc. The third harmonic is set by a term of the kit's device model about zero drain-source voltage and does not rise as a third-order product, so it is a figure of the model rather than a forecast of the silicon.
 
-The second and third harmonics at `ant` with 12 dBm available at `tx` in transmit will be taken from the record of harmonics in `doc/records.md`. That record has not been made yet, so no figure is given here.
+| harmonic at `ant` (dBc) | minimum | typical (tt) | maximum |
+|---|---|---|---|
+| second, 12 dBm | -63.9 | -63.7 | -61.5 |
+| third, 12 dBm | -73.0 | -73.0 | -69.4 |
+| second, 0 dBm | -79.3 | -78.7 | -76.9 |
 
 ### Switching transients
 
-<!-- placeholder: filled in by hand -->
+Each mode change puts a short peak on the RF ports where an arm's gate turns over, at the break (93 ns after the `tx_en` edge) and at the make (156 ns after it). The figures come from the extracted core with the sequencer acting, no RF input and every port on 50 ohm, in `make switching` of 2026-12-23 12:58 UTC (`doc/records.md`).
 
-The peak voltages at `ant`, `tx` and `rx` while the switch turns over will be taken from the record of switching transients in `doc/records.md`. That record has not been made yet, so no figure is given here.
+| largest peak (mV) | minimum | typical (tt) | maximum |
+|---|---|---|---|
+| transmit to receive, `tx` | 1.60 | 2.22 | 2.87 |
+| transmit to receive, `ant` | 6.71 | 8.53 | 10.31 |
+| transmit to receive, `rx` | 2.13 | 2.57 | 2.81 |
+| receive to transmit, `tx` | 1.03 | 1.14 | 1.60 |
+| receive to transmit, `ant` | 6.89 | 8.82 | 10.63 |
+| receive to transmit, `rx` | 6.83 | 8.78 | 10.56 |
 
 ## Real-number model
 
@@ -157,7 +168,7 @@ The model starts with the fit of the typical corner. `+gleam_params=FILE` loads 
 
 <!-- model: written by scripts/datasheet.py; edit the script, not this table -->
 
-The model's figures come from the model bench of the signoff sim of 2026-12-23 12:08 UTC (make model-sweep), which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 08:00 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+The model's figures come from the model bench of the signoff run of 2026-12-23 14:56 UTC, which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 14:56 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | figure | unit | model min | model typ | model max | transistors min | transistors typ | transistors max |
 |---|---|---|---|---|---|---|---|

@@ -2,6 +2,29 @@
 
 The figures of the first six sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The drivers and the sequencer are simulated from their schematics. The last sections keep the runs of the first cut, which come from the schematic.
 
+## Full sign-off run with the model, the sequencer's bench and its flow, 2026-12-23
+
+`signoff run signoff/gleam_antenna.toml` on 8 cores, started 14:56 UTC on the tree of commit 0688cc0, took 822 s: `spec` 484 s and `faults` 338 s. Its verdict was SIGNOFF OPEN, with one item open: the listed miss `tx_shunt_body_to_vss`. Every row passed (26 of 26 items). The README's results table and the datasheet's tables are written from this run (`make readme datasheet`). The transistor figures equal those of the 08:00 run below to the last printed digit.
+
+| row | tt | ss_hot | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| `model_tx_il`, model minus transistors (dB) | +0.0010 | -0.0005 | -0.0010 | +0.0053 | -0.25 to 0.25 |
+| `model_rx_il`, model minus transistors (dB) | -0.0239 | -0.0257 | -0.0252 | -0.0241 | -0.25 to 0.25 |
+| `model_p1db` (stretch), model input P1dB (dBm) | 24.08 | 23.97 | 24.64 | 23.65 | at least 15 |
+| `stack_share_txsh` | 0.343 | 0.349 | 0.350 | 0.340 | at most 0.40 |
+| `stack_share_rxser` | 0.343 | 0.339 | 0.338 | 0.349 | at most 0.40 |
+
+The sequencer's rows run once: `logic_bench` 0 failures and `logic_reset` 0 unknown outputs (`seq_bench`), `flow_violations` 0, setup slack 4.377 ns slow and 4.806 ns fast, hold slack 0.274 ns slow and 0.105 ns fast (`seq_flow`, with the 5% derate). Each `model` run took about 15 s, `seq_bench` about 14 s and `seq_flow` about 60 s.
+
+| fault | aimed at | result |
+|---|---|---|
+| `tx_shunt_top_capacitor_small` | `spec:stack_share_txsh` | caught: 0.419 to 0.426 at all four corners |
+| `tx_shunt_body_resistor_to_vdd` | `spec:body_follow_txsh` | caught: 0.616 to 0.841 V at all four corners |
+| `seq_no_dwell` | `spec:function_tt` | caught: 6 errors at tt |
+| `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught, a listed miss, as below |
+
+The same patch `seq_no_dwell`, applied to a copy and run through `seq_bench` at 12:28 UTC (`signoff sim`), gave 332 failures, so `logic_bench` catches it too. The fault stays aimed at `function_tt`, which catches it on the transistors with the sequencer's synthesised netlist.
+
 ## Full sign-off run on the extracted core, 2026-12-23
 
 `signoff run signoff/gleam_antenna.toml` (signoff 1.6c) on 8 cores, started 08:00 UTC on the working tree that was then committed, took 882 s: `spec` 540 s and `faults` 342 s. Its verdict was SIGNOFF OPEN. What failed is on the pending list: the rows not built yet and the fault `tx_shunt_body_to_vss`. The README's results table is written from this run (`make readme`).
@@ -50,6 +73,34 @@ The recorded CI run of the first cut carried about 7000 CPU-seconds, with `idle`
 - `turnaround` converged normally at 3.1 to 3.6 iterations a point, and 98.6% of its steps sat at the 20 ps maximum, about 32,260 points a run, 45% of them before the mode edge. Each iteration cost about 0.7 ms against 0.09 ms without the sequencer, whose kit cells take the circuit from 221 to 1,600 equations and from 24 to 283 transistors. The committed deck measured about 161 s per corner alone, a fifth of the recorded time, and the rest was not simulation work; it was not traced further.
 
 `turnaround` now places the mode edge three clocks after the first mode is made, ends 352.75 ns after the edge as before, and steps at 30 ps (13.6 points a cycle), which cuts its points by 40%. Against 20 ps steps over the full length, the settling times moved by one RF cycle at most and the final gains read 0.004 to 0.007 dB lower, at tt and ss_hot on the schematic and on the extracted core.
+
+## Switch model, its compression sweep and its fault
+
+### Compression from the model and from the transistors
+
+`make model-sweep` (`signoff sim signoff/gleam_antenna.toml model` at the four corners, then `scripts/model_sweep.py`), 2026-12-23 12:08 UTC, fitted the model on the extracted core at each corner and swept its transmit input from -10 to 40 dBm in 0.05 dB steps; the curves from 0 to 25 dBm are written to `build/model`. The transistor points come from the `compression` row of the same extracted core at 12 dBm (the full sign-off run of 08:00 UTC) and from `signoff sim records/compression_sweep.toml compression_sweep --corner tt,ff_hot` (`benches/compression_sweep.sp`, the `compression` circuit driven at 16, 20 and 24 dBm, read by `measure.compression`), started 2026-12-23 12:37 UTC, about 5 minutes a corner, two at a time. The record bench was run at tt and ff_hot only, the corners with the typical and the lowest hold swing.
+
+| corner | model at 12 dBm (dB) | transistors at 12 dBm (dB) | model at 16 / 20 / 24 dBm (dB) | transistors at 16 / 20 / 24 dBm (dB) | model at 25 dBm (dB) | model input P1dB (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 0.000 | 0.0106 | 0.000 / 0.000 / 0.94 | 0.019 / 0.107 / 0.827 | 1.669 | 24.08 |
+| ss_hot | 0.000 | 0.0180 | not read | not run | 1.660 | 23.97 |
+| ss_cold | 0.000 | 0.0124 | not read | not run | 1.235 | 24.64 |
+| ff_hot | 0.000 | 0.0132 | 0.000 / 0.000 / 1.25 | 0.030 / 0.190 / 0.990 | 1.959 | 23.65 |
+
+The model's dead zone gives no compression below its hold swing, about 20 dBm, where the transistors already lose 0.1 to 0.2 dB as the off stacks begin to conduct. Above it the model compresses faster, and at 24 dBm it reads 0.12 dB (tt) and 0.26 dB (ff_hot) more than the transistors, so the transistors' input P1dB lies a few tenths of a dB above the model's, which is the more pessimistic of the two there. The model's figures at 24 dBm are read from its curve in `build/model`.
+
+### The planted balancing-capacitor fault
+
+`tx_shunt_top_capacitor_small` draws the capacitor across the top `tx_shunt` device 2 x 2 um instead of 7 x 7 um, in the schematic and the layout alike. The model bench was run with and without it on the extracted core at the four corners (`signoff sim signoff/gleam_antenna.toml model`, without at 12:08 UTC as above, with the patch applied, the layout and netlists rebuilt, at 12:05 UTC).
+
+| corner | share `tx_shunt`, without / with | hold swing at `tx` (V), without / with | model input P1dB (dBm), without / with | model Tx loss (dB), without / with |
+|---|---|---|---|---|
+| tt | 0.343 / 0.424 | 4.20 / 3.39 | 24.08 / 22.31 | 0.503 / 0.495 |
+| ss_hot | 0.349 / 0.419 | 4.05 / 3.38 | 23.97 / 22.39 | 0.635 / 0.626 |
+| ss_cold | 0.350 / 0.424 | 4.43 / 3.66 | 24.64 / 22.96 | 0.505 / 0.496 |
+| ff_hot | 0.340 / 0.426 | 4.01 / 3.20 | 23.65 / 21.86 | 0.571 / 0.564 |
+
+The row `stack_share_txsh` (at most 0.40) catches it at every corner. The smaller capacitor also loads `tx` less, so the transmit loss falls by 0.008 dB, and the model still tracks the transistors within 0.006 dB in transmit and 0.026 dB in receive with it applied.
 
 ## Drawn core alone
 
