@@ -25,6 +25,10 @@ The sequencer's rows run once: `logic_bench` 0 failures and `logic_reset` 0 unkn
 
 The same patch `seq_no_dwell`, applied to a copy and run through `seq_bench` at 12:28 UTC (`signoff sim`), gave 332 failures, so `logic_bench` catches it too. The fault stays aimed at `function_tt`, which catches it on the transistors with the sequencer's synthesised netlist.
 
+### CI run of commit ccafd72
+
+`.ci/run` on a clean clone of commit ccafd72 with `../shared` beside it, an empty `HOME` and `CI=true`, started 15:18 UTC on 8 cores, took 1058 s (17 min 38 s, 78 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 285 tests in 125 s, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 520 s, 26 of 26 items, `faults` 379 s, 3 of 4 caught, the fourth the listed miss `tx_shunt_body_to_vss`) with the figures of the 14:56 run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. The run reached its end and printed `signoff/pending`; its exit status was not captured, and the CI run of the final commit, which records it, is described with that commit.
+
 ## Full sign-off run on the extracted core, 2026-12-23
 
 `signoff run signoff/gleam_antenna.toml` (signoff 1.6c) on 8 cores, started 08:00 UTC on the working tree that was then committed, took 882 s: `spec` 540 s and `faults` 342 s. Its verdict was SIGNOFF OPEN. What failed is on the pending list: the rows not built yet and the fault `tx_shunt_body_to_vss`. The README's results table is written from this run (`make readme`).
