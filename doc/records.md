@@ -27,7 +27,7 @@ The same patch `seq_no_dwell`, applied to a copy and run through `seq_bench` at 
 
 ### CI run of commit ccafd72
 
-`.ci/run` on a clean clone of commit ccafd72 with `../shared` beside it, an empty `HOME` and `CI=true`, started 15:18 UTC on 8 cores, took 1058 s (17 min 38 s, 78 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 285 tests in 125 s, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 520 s, 26 of 26 items, `faults` 379 s, 3 of 4 caught, the fourth the listed miss `tx_shunt_body_to_vss`) with the figures of the 14:56 run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. The run reached its end and printed `signoff/pending`; its exit status was not captured, and the CI run of the final commit, which records it, is described with that commit.
+`.ci/run` on a clean clone of commit ccafd72 with `../shared` beside it, an empty `HOME` and `CI=true`, started 15:18 UTC on 8 cores, took 1058 s (17 min 38 s, 78 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the layout and the core's netlists from source, passed 285 tests in 125 s, and ran both configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 520 s, 26 of 26 items, `faults` 379 s, 3 of 4 caught, the fourth the listed miss `tx_shunt_body_to_vss`) with the figures of the 14:56 run above, and `signoff/switch_core.toml` ended SIGNOFF PASS. The run reached its end and printed `signoff/pending`, but its exit status was not captured. Commit 9f8162e, which adds only this record, passed `.ci/run` on a clean clone in the same way at 15:42 UTC with exit status 0 in 1294 s (285 tests in 168 s, `spec` 645 s and `faults` 437 s, run while other work shared the machine), with the same figures and verdicts.
 
 ## Full sign-off run on the extracted core, 2026-12-23
 
