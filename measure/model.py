@@ -44,19 +44,24 @@ TABLE_SLIP = 1e-3
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
-def deck(header, netlist, vdd):
-    lines = [
-        "gleam_antenna model fit: the drawn core in states that are neither mode",
-        f".include {header}",
-        f".include {netlist}",
-        ".option klu",
-        "vvdd vdd 0 {vdd}",
-    ]
+EVERY_S = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+
+
+def deck_frame(title, header, netlist, core):
+    """the lines of a deck up to its control block: the core on its ports, controls on the drivers' resistance"""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if core == "straps":
+        lines.append(f".include {ROOT / 'cells' / 'core_straps.spice'}")
+    lines += [".option klu", "vvdd vdd 0 {vdd}"]
     for arm in ARMS:
         lines.append(f"v{arm} ctl_{arm}_src 0 0")
         lines.append(f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}")
+    if core == "straps":
+        lines += ["xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps",
+                  "xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core"]
+    else:
+        lines.append("xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core")
     lines += [
-        "xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core",
         "vant ant 0 dc 0 ac 1 portnum 1 z0 50",
         "vtx tx 0 dc 0 ac 1 portnum 2 z0 50",
         "vrx rx 0 dc 0 ac 1 portnum 3 z0 50",
@@ -66,13 +71,18 @@ def deck(header, netlist, vdd):
         "set wr_vecnames",
         "option numdgt=12",
     ]
-    every_s = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+    return lines
+
+
+def deck(header, netlist, vdd):
+    lines = deck_frame("gleam_antenna model fit: the drawn core in states that are neither mode",
+                       header, netlist, "alone")
     band = f"sp lin {len(BAND)} {BAND[0]:.6g} {BAND[-1]:.6g}"
 
     # every arm off, then each arm on alone
-    lines += [band, f"wrdata state_off.dat {every_s}"]
+    lines += [band, f"wrdata state_off.dat {EVERY_S}"]
     for arm in ARMS:
-        lines += [f"alter @v{arm}[dc] = {vdd}", band, f"wrdata state_{arm}.dat {every_s}",
+        lines += [f"alter @v{arm}[dc] = {vdd}", band, f"wrdata state_{arm}.dat {EVERY_S}",
                   f"alter @v{arm}[dc] = 0"]
 
     # conduction against the control level, one arm at a time
@@ -80,7 +90,7 @@ def deck(header, netlist, vdd):
         for level in range(LEVELS):
             lines += [f"alter @v{arm}[dc] = {vdd * level / (LEVELS - 1):.6g}",
                       f"sp lin 1 {CENTER:.6g} {CENTER:.6g}",
-                      f"wrdata level_{arm}_{level:02d}.dat {every_s}"]
+                      f"wrdata level_{arm}_{level:02d}.dat {EVERY_S}"]
         lines.append(f"alter @v{arm}[dc] = 0")
 
     # shares of the off stacks, each driven from its top end alone
@@ -104,33 +114,11 @@ def deck(header, netlist, vdd):
 
 
 def reference_deck(header, netlist, vdd):
-    lines = [
-        "gleam_antenna model reference: the drawn core with its straps in transmit and receive",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'cells' / 'core_straps.spice'}",
-        ".option klu",
-        "vvdd vdd 0 {vdd}",
-    ]
-    for arm in ARMS:
-        lines.append(f"v{arm} ctl_{arm}_src 0 0")
-        lines.append(f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}")
-    lines += [
-        "xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps",
-        "xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core",
-        "vant ant 0 dc 0 ac 1 portnum 1 z0 50",
-        "vtx tx 0 dc 0 ac 1 portnum 2 z0 50",
-        "vrx rx 0 dc 0 ac 1 portnum 3 z0 50",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-    ]
-    every_s = " ".join(f"S_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
+    lines = deck_frame("gleam_antenna model reference: the drawn core with its straps in transmit and receive",
+                       header, netlist, "straps")
     for mode, on in (("tx", ("txser", "rxsh")), ("rx", ("rxser", "txsh"))):
         lines += [f"alter @v{arm}[dc] = {vdd if arm in on else 0}" for arm in ARMS]
-        lines += [f"sp lin 1 {CENTER:.6g} {CENTER:.6g}", f"wrdata mode_{mode}.dat {every_s}"]
+        lines += [f"sp lin 1 {CENTER:.6g} {CENTER:.6g}", f"wrdata mode_{mode}.dat {EVERY_S}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

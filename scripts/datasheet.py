@@ -16,6 +16,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from measure import MeasureError, one_line
 from measure.sparams import ANT, RX, TX, load
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from readme_results import limit_text
+
 CENTER = 2.45e9
 TOLERANCE = 1e3
 TYPICAL = "tt"
@@ -82,15 +85,6 @@ def read_config(path):
         specs[spec["name"]] = spec
     corners += [corner["name"] for corner in data.get("corner", [])]
     return specs, corners
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return " and ".join(parts)
 
 
 # run files
