@@ -9,8 +9,8 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
-RUN_LABEL ?= signoff run of 2026-12-23 14:56 UTC
-BENCHES = tx_sparams rx_sparams compression turnaround idle function
+RUN_LABEL ?= signoff run of 2026-12-23 20:01 UTC
+BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share
 
 .DELETE_ON_ERROR:
 .PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions harmonics \
@@ -46,32 +46,32 @@ test: venv seq
 	$(PYTHON) -m pytest -q tests
 
 # every bench at the typical corner, with its table in build/signoff
-typical: venv seq core-netlist
+typical: venv seq layout core-netlist
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-signoff: venv seq core-netlist
+signoff: venv seq layout core-netlist
 	signoff run $(CONFIG)
 
 # a transmitter still driving 12 dBm through the turn to receive, once at each corner
-pa-driving: venv seq core-netlist
+pa-driving: venv seq layout core-netlist
 	signoff sim records/pa_driving.toml pa_driving
 
 # second and third harmonics at ant in transmit, at 0 and 12 dBm, two corners at a time
-harmonics: venv core-netlist
+harmonics: venv layout core-netlist
 	signoff sim records/harmonics.toml harmonics -j 2
 
 # peaks on the rf ports at each mode change, with no rf input, two corners at a time
-switching: venv seq core-netlist
+switching: venv seq layout core-netlist
 	signoff sim records/switching.toml switching -j 2
 
 # every bench on the core with the kit's well junctions added, which signoff refuses as an extraction
-junctions: venv seq core-netlist
+junctions: venv seq layout core-netlist
 	status=0; for bench in tx_sparams rx_sparams compression turnaround idle function; do \
 		signoff sim records/core_junctions.toml $$bench || status=1; done; exit $$status
 
 # each block's shortest benches at the crossings of the supply and temperature ranges;
 # function is the shortest transistor-level run of the sequencer
-crossings: venv seq core-netlist
+crossings: venv seq layout core-netlist
 	for bench in tx_sparams rx_sparams compression idle function; do \
 		signoff sim records/crossings.toml $$bench || exit 1; done
 
@@ -80,7 +80,7 @@ TOUCHSTONE = build/touchstone
 TOUCHSTONE_RUNS = build/signoff/gleam_antenna.touchstone
 TOUCHSTONE_CORNERS = tt,ss_hot,ss_cold,ff_hot
 
-touchstone: venv core-netlist
+touchstone: venv layout core-netlist
 	rm -rf $(TOUCHSTONE)
 	signoff sim $(CONFIG) tx_sparams rx_sparams --corner $(TOUCHSTONE_CORNERS) -j 2 --out $(TOUCHSTONE_RUNS)
 	$(PYTHON) scripts/touchstone.py --runs $(TOUCHSTONE_RUNS)/spec --limits signoff/gleam_antenna.limits.toml \
@@ -90,7 +90,7 @@ touchstone: venv core-netlist
 MODEL_RUNS = build/signoff/gleam_antenna.model_sweep
 MODEL_CORNERS = tt,ss_hot,ss_cold,ff_hot
 
-model-sweep: venv core-netlist
+model-sweep: venv layout core-netlist
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4 --out $(MODEL_RUNS)
 	$(PYTHON) scripts/model_sweep.py --runs $(MODEL_RUNS)/spec --corners $(MODEL_CORNERS) -o build/model
 
@@ -112,6 +112,7 @@ datasheet: venv
 plots: venv layout
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL) $(DATASHEET_EXTRA_POINTS)
 	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/switch_core.gds -rd png=doc/switch_core.png
+	klayout -zz -r scripts/layout_plot.py -rd gds=build/layout/switch_macro.gds -rd png=doc/switch_macro.png
 
 # the results table of README.md, from the last whole signoff run
 readme: venv
@@ -128,22 +129,30 @@ core-netlist: $(EXTRACTED)/switch_core_junctions.spice
 $(EXTRACTED)/switch_core.spice: build/layout/switch_core.gds $(CORE_SCHEMATIC) signoff/switch_core.toml
 	signoff extract signoff/switch_core.toml switch_core
 
-$(EXTRACTED)/switch_core_junctions.spice: $(EXTRACTED)/switch_core.spice build/layout/switch_core.report scripts/core_junctions.py
+$(EXTRACTED)/switch_core_junctions.spice: $(EXTRACTED)/switch_core.spice build/layout/switch_core.report scripts/core_junctions.py $(CORE_SCHEMATIC)
 	$(PYTHON) scripts/core_junctions.py $< build/layout/switch_core.report -o $@ \
+		--schematic cells/switch_core.spice \
 		--merged-output $(EXTRACTED)/switch_core_merged.spice \
 		--models-output $(EXTRACTED)/junction_models.spice \
 		--probe-output $(EXTRACTED)/switch_core_junctions_probes.spice
 
-# the switch core, drawn by Magic from the kit's device generators
-layout: build/layout/switch_core.gds
+# the switch core and the arm driver, drawn by Magic from the kit's device generators, and the
+# hard macro that places them, with its LEF abstract
+layout: build/layout/switch_core.gds build/layout/ctrl_driver.gds build/layout/switch_macro.gds
 
-build/layout/switch_core.gds: layout/switch_core.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	rm -f $@ build/layout/switch_core.report
+	rm -f $@ build/layout/$*.report build/layout/$*.lef
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< \
-		> build/layout/switch_core.log 2>&1 < /dev/null
-	test -s $@ || { tail -5 build/layout/switch_core.log; exit 1; }
+		> build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
 
-build/layout/switch_core.report: build/layout/switch_core.gds
+# the macro reads the drawn core and driver
+build/layout/switch_macro.gds: build/layout/switch_core.gds build/layout/ctrl_driver.gds
+
+build/layout/%.report: build/layout/%.gds
+	test -s $@
+
+build/layout/switch_macro.lef: build/layout/switch_macro.gds
 	test -s $@

@@ -5,6 +5,8 @@ gleam_antenna idle: static supply current with the clock stopped, in each mode
 
 .include $ROOT/cells/switch_core.spice
 .include $ROOT/cells/core_straps.spice
+.include $ROOT/cells/macro_straps.spice
+.include $ROOT/cells/switch_macro.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 
@@ -31,7 +33,7 @@ rrx rx 0 50
 
 .control
 set num_threads=1
-save vvdd#branch xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
+save vvdd#branch xtop.xmacro.ctl_txser xtop.xmacro.ctl_txsh xtop.xmacro.ctl_rxser xtop.xmacro.ctl_rxsh
 
 * a meas that fails leaves its vector as it was, so each starts at a value that fails
 * its check: mid-rail for a gate, and 1 for the average, which prints idle_ua as -1e6,
@@ -45,10 +47,10 @@ let tx_shunt_gate = supply/2
 let rx_series_gate = supply/2
 let rx_shunt_gate = supply/2
 meas tran idle_average avg vvdd#branch from=400n to=800n
-meas tran tx_series_gate find v(xtop.ctl_txser) at=800n
-meas tran tx_shunt_gate find v(xtop.ctl_txsh) at=800n
-meas tran rx_series_gate find v(xtop.ctl_rxser) at=800n
-meas tran rx_shunt_gate find v(xtop.ctl_rxsh) at=800n
+meas tran tx_series_gate find v(xtop.xmacro.ctl_txser) at=800n
+meas tran tx_shunt_gate find v(xtop.xmacro.ctl_txsh) at=800n
+meas tran rx_series_gate find v(xtop.xmacro.ctl_rxser) at=800n
+meas tran rx_shunt_gate find v(xtop.xmacro.ctl_rxsh) at=800n
 let idle_ua = -idle_average*1e6
 let idle_state_errors = (tx_series_gate lt 0.9*supply) + (tx_shunt_gate gt 0.1*supply)
 + + (rx_series_gate gt 0.1*supply) + (rx_shunt_gate lt 0.9*supply)
@@ -64,10 +66,10 @@ let tx_shunt_gate = supply/2
 let rx_series_gate = supply/2
 let rx_shunt_gate = supply/2
 meas tran idle_average avg vvdd#branch from=400n to=800n
-meas tran tx_series_gate find v(xtop.ctl_txser) at=800n
-meas tran tx_shunt_gate find v(xtop.ctl_txsh) at=800n
-meas tran rx_series_gate find v(xtop.ctl_rxser) at=800n
-meas tran rx_shunt_gate find v(xtop.ctl_rxsh) at=800n
+meas tran tx_series_gate find v(xtop.xmacro.ctl_txser) at=800n
+meas tran tx_shunt_gate find v(xtop.xmacro.ctl_txsh) at=800n
+meas tran rx_series_gate find v(xtop.xmacro.ctl_rxser) at=800n
+meas tran rx_shunt_gate find v(xtop.xmacro.ctl_rxsh) at=800n
 let idle_ua = -idle_average*1e6
 let idle_state_errors = (tx_series_gate gt 0.1*supply) + (tx_shunt_gate lt 0.9*supply)
 + + (rx_series_gate lt 0.9*supply) + (rx_shunt_gate gt 0.1*supply)
@@ -83,10 +85,10 @@ let tx_shunt_gate = supply/2
 let rx_series_gate = supply/2
 let rx_shunt_gate = supply/2
 meas tran idle_average avg vvdd#branch from=400n to=800n
-meas tran tx_series_gate find v(xtop.ctl_txser) at=800n
-meas tran tx_shunt_gate find v(xtop.ctl_txsh) at=800n
-meas tran rx_series_gate find v(xtop.ctl_rxser) at=800n
-meas tran rx_shunt_gate find v(xtop.ctl_rxsh) at=800n
+meas tran tx_series_gate find v(xtop.xmacro.ctl_txser) at=800n
+meas tran tx_shunt_gate find v(xtop.xmacro.ctl_txsh) at=800n
+meas tran rx_series_gate find v(xtop.xmacro.ctl_rxser) at=800n
+meas tran rx_shunt_gate find v(xtop.xmacro.ctl_rxsh) at=800n
 let idle_ua = -idle_average*1e6
 let idle_state_errors = (tx_series_gate gt 0.1*supply) + (tx_shunt_gate lt 0.9*supply)
 + + (rx_series_gate gt 0.1*supply) + (rx_shunt_gate lt 0.9*supply)

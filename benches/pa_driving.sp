@@ -4,6 +4,8 @@ gleam_antenna pa_driving: transmit to receive with the pa still driving 12 dBm
 
 .include $ROOT/cells/switch_core.spice
 .include $ROOT/cells/core_straps.spice
+.include $ROOT/cells/macro_straps.spice
+.include $ROOT/cells/switch_macro.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 

@@ -5,6 +5,8 @@ gleam_antenna switching: peaks on the rf ports at each mode change, no rf input
 
 .include $ROOT/cells/switch_core.spice
 .include $ROOT/cells/core_straps.spice
+.include $ROOT/cells/macro_straps.spice
+.include $ROOT/cells/switch_macro.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 
@@ -31,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save tx_en tx ant rx xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
+save tx_en tx ant rx xtop.xmacro.ctl_txser xtop.xmacro.ctl_txsh xtop.xmacro.ctl_rxser xtop.xmacro.ctl_rxsh
 
 * the arm drivers switch their ctl nets in 40 to 130 ps (10 to 90%, tt), and the sharpest
 * port peaks last about as long, so the truncation error is held tight (trtol 0.1 against
@@ -40,7 +42,7 @@ save tx_en tx ant rx xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
 * of the time
 option trtol=0.1
 tran 5p 787.25n 0 20p
-wrdata switching.dat tx_en tx ant rx xtop.ctl_txser xtop.ctl_txsh xtop.ctl_rxser xtop.ctl_rxsh
+wrdata switching.dat tx_en tx ant rx xtop.xmacro.ctl_txser xtop.xmacro.ctl_txsh xtop.xmacro.ctl_rxser xtop.xmacro.ctl_rxsh
 
 let tx_mv = 1000*abs(v(tx))
 let ant_mv = 1000*abs(v(ant))

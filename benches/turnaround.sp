@@ -5,6 +5,8 @@ gleam_antenna turnaround: mode edge to within 0.1 dB of final loss, both directi
 
 .include $ROOT/cells/switch_core.spice
 .include $ROOT/cells/core_straps.spice
+.include $ROOT/cells/macro_straps.spice
+.include $ROOT/cells/switch_macro.spice
 .include $ROOT/cells/gleam_antenna.spice
 .include $ROOT/build/seq/seq.spice
 

@@ -55,3 +55,20 @@ def test_each_arm_has_both_ends_printed(report):
             arms.setdefault(arm, set()).add(port)
     assert arms == {"tx_series": {"tx", "ant"}, "tx_shunt": {"tx", "vss"},
                     "rx_series": {"ant", "rx"}, "rx_shunt": {"rx", "vss"}}
+
+
+MACRO_REPORT = ROOT / "build" / "layout" / "switch_macro.report"
+MACRO_STRAPS = ROOT / "cells" / "macro_straps.spice"
+
+
+def test_macro_straps_hold_the_printed_extensions(report):
+    printed = printed_straps(MACRO_REPORT.read_text())
+    assert printed.keys() == PORTS.keys()
+    values = {}
+    for line in MACRO_STRAPS.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in PORTS.values():
+            values[words[0]] = float(words[3])
+    for port, element in PORTS.items():
+        assert len(printed[port]) == 1, port
+        assert values[element] == pytest.approx(printed[port][0], abs=0.0005), port
