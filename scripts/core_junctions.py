@@ -5,7 +5,9 @@ the core about fifty times slower than one device of many fingers, so parallel
 fingers are merged as netgen merges them for LVS. Magic also gives each well
 junction a linear area capacitance only. The junction diodes added here are the
 kit's own, scaled so that diode and Magic's capacitance together equal the
-kit's junction of the drawn size at the two supply extremes.
+kit's junction of the drawn size at the two supply extremes. A p-well island that the
+layout joins to vss is gone from the extraction, and its junction then sits between vss
+and its well.
 """
 
 import argparse
@@ -123,6 +125,125 @@ def read_netlist(path, cell):
     return lines, start, end, nets, capacitors
 
 
+def spice_cards(path, seen=None):
+    # lines of a SPICE file and the files it includes, continuations joined, comments dropped
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise JunctionError(f"no schematic file {path}")
+    cards = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise JunctionError(f"{path} starts with a continuation line")
+            cards[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[0].lower() == ".include":
+            if len(words) != 2:
+                raise JunctionError(f"{path}: cannot read {line!r}")
+            cards += spice_cards(path.parent / words[1].strip("'\""), seen)
+        else:
+            cards.append(line)
+    return cards
+
+
+def read_schematic(path, cell):
+    """nets and transistors of the cell flattened, named as the extraction names them (x1/n is x1_n)"""
+    subcircuits, current = {}, None
+    for card in spice_cards(path):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2 or current is not None:
+                raise JunctionError(f"{path}: cannot read {card!r}")
+            current = words[1]
+            subcircuits[current] = {"ports": [word for word in words[2:] if "=" not in word], "cards": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current]["cards"].append(words)
+    if cell not in subcircuits:
+        raise JunctionError(f"{path} has no subcircuit {cell}")
+
+    nets, transistors = set(subcircuits[cell]["ports"]), []
+
+    def flatten(name, prefix, mapping, depth):
+        if depth > 20:
+            raise JunctionError(f"{path}: subcircuits nest too deep at {name}")
+        for words in subcircuits[name]["cards"]:
+            kind = words[0][0].lower()
+            terminals = [word for word in words[1:] if "=" not in word]
+            if kind == "x":
+                if not terminals:
+                    raise JunctionError(f"{path}: cannot read {' '.join(words)!r}")
+                model, terminals = terminals[-1], terminals[:-1]
+            elif kind == "m":
+                if len(terminals) < 5:
+                    raise JunctionError(f"{path}: cannot read {' '.join(words)!r}")
+                model, terminals = terminals[4], terminals[:4]
+            else:
+                continue
+            local = [mapping.get(net, prefix + net) for net in terminals]
+            if model in subcircuits:
+                ports = subcircuits[model]["ports"]
+                if len(ports) != len(local):
+                    raise JunctionError(f"{path}: {words[0]} gives {model} {len(local)} nets, not {len(ports)}")
+                flatten(model, f"{prefix}{words[0]}_", dict(zip(ports, local)), depth + 1)
+                continue
+            nets.update(local)
+            if "fet" in model and len(local) == 4:
+                transistors.append({"owner": prefix[:-1], "terminals": local})
+
+    flatten(cell, "", {net: net for net in subcircuits[cell]["ports"]}, 0)
+    return nets, transistors
+
+
+def merged_islands(netlist, junctions, nets, devices, schematic, grounds):
+    """island nets of the report that the layout joins to vss
+
+    Such an island is gone from the extraction. It is taken as joined to vss only when the
+    schematic lacks it too and has exactly as many transistors of its instance with their body
+    on vss as that instance has islands missing, and the extraction holds a transistor of the
+    instance with its body on vss. Any other missing net fails.
+    """
+    schematic_nets, transistors = schematic
+    missing = {}
+    for junction in junctions:
+        for role in ("anode", "cathode"):
+            net = junction[role]
+            if net in nets or net in grounds:
+                continue
+            if role == "cathode" or junction["kind"] != "pw2dn":
+                raise JunctionError(f"{netlist} has no net {net}")
+            if net in schematic_nets:
+                raise JunctionError(f"{netlist} has no net {net}, which the schematic holds")
+            owners = [transistor["owner"] for transistor in transistors
+                      if transistor["owner"] and net.startswith(transistor["owner"] + "_")]
+            if not owners:
+                raise JunctionError(f"{netlist} has no net {net}, "
+                                    f"and no instance of the schematic owns it")
+            missing.setdefault(max(owners, key=len), []).append(net)
+
+    for owner, islands in missing.items():
+        grounded = [transistor for transistor in transistors
+                    if transistor["owner"] == owner and transistor["terminals"][3] in grounds]
+        if len(grounded) != len(islands):
+            raise JunctionError(f"{netlist} has no net {', '.join(islands)}, {len(islands)} islands of "
+                                f"{owner} against {len(grounded)} of its transistors with the body on vss "
+                                f"in the schematic")
+        if not any(gate.startswith(owner + "_") and body in grounds for _, gate, _, body in devices):
+            raise JunctionError(f"{netlist} has no net {', '.join(islands)}, "
+                                f"and no transistor of {owner} with its body on vss")
+    return {net for islands in missing.values() for net in islands}
+
+
 def merge_fingers(lines, start, end):
     # transistors with the same gate, body, model and length, and the same two other
     # terminals in either order, become one device of their summed width and fingers
@@ -229,29 +350,44 @@ def scale(magic, kit):
     return max(0.0, 1.0 - sum(magic / value for value in kit) / len(kit))
 
 
-def build(netlist, report, cell, pdk_root, corner, substrate, model_names=MODELS):
+def build(netlist, report, cell, pdk_root, corner, substrate, model_names=MODELS, schematic=None):
     junctions = read_report(report)
     lines, start, end, nets, capacitors = read_netlist(netlist, cell)
     lines, end = merge_fingers(lines, start, end)
-    for junction in junctions:
-        for role in ("anode", "cathode"):
-            net = junction[role]
-            if net not in nets and not (net == "vss" and nets & substrate):
-                raise JunctionError(f"{netlist} has no net {net}")
+    missing = [net for junction in junctions for net in (junction["anode"], junction["cathode"])
+               if net not in nets and not (net == "vss" and nets & substrate)]
+    merged = set()
+    if missing:
+        if schematic is None:
+            raise JunctionError(f"{netlist} has no net {missing[0]}")
+        devices = [tuple(line.split()[1:5]) for line in lines[start + 1:end]
+                   if len(line.split()) >= 6 and line[0] in "xXmM" and "fet" in line.split()[5]]
+        merged = merged_islands(netlist, junctions, nets, devices, read_schematic(schematic, cell),
+                                substrate)
 
+    # an island joined to vss shares Magic's capacitance to its well with the well's own junction
+    for junction in junctions:
+        junction["island"] = junction["anode"]
+        if junction["anode"] in merged:
+            junction["anode"] = "vss"
     kit = kit_capacitance(junctions, pdk_root, corner)
+    groups = {}
+    for junction, kit_values in zip(junctions, kit):
+        groups.setdefault((junction["anode"], junction["cathode"]), []).append((junction, kit_values))
+
     added = []
     summary = []
-    for junction, kit_values in zip(junctions, kit):
-        magic = magic_capacitance(junction, capacitors, substrate)
+    for (anode, cathode), members in groups.items():
+        magic = magic_capacitance(members[0][0], capacitors, substrate)
+        kit_values = [sum(values[step] for _, values in members) for step in range(len(BIASES))]
         factor = scale(magic, kit_values)
-        summary.append((junction, magic, kit_values, factor))
+        summary.append(([junction for junction, _ in members], magic, kit_values, factor))
         if factor == 0:
             continue
-        name = f"xjunction_{junction['anode']}_{junction['cathode']}"
-        added.append(f"{name} {junction['anode']} {junction['cathode']} "
-                     f"{model_names[junction['kind']]} area={factor * junction['area']:.6g} "
-                     f"perim={factor * junction['perim']:.6g}")
+        for junction, _ in members:
+            added.append(f"xjunction_{junction['island']}_{cathode} {anode} {cathode} "
+                         f"{model_names[junction['kind']]} area={factor * junction['area']:.6g} "
+                         f"perim={factor * junction['perim']:.6g}")
 
     header = [f"* written by scripts/core_junctions.py from {netlist} and {report}",
               "* parallel fingers merged"]
@@ -285,6 +421,9 @@ def main(argv=None):
     parser.add_argument("--models-output",
                         help="write the kit's junction models without their series resistance, "
                              "and use them in the netlists with junctions")
+    parser.add_argument("--schematic",
+                        help="the cell's schematic, which tells an island joined to vss from a net "
+                             "that is missing for another reason")
     parser.add_argument("--instances", default="xtxser,xtxsh,xrxser,xrxsh",
                         help="the schematic's instances, for --probe-output")
     args = parser.parse_args(argv)
@@ -292,7 +431,7 @@ def main(argv=None):
         models = junction_models(args.pdk_root) if args.models_output else None
         merged_text, text, summary = build(args.netlist, args.report, args.cell, args.pdk_root,
                                            args.corner, set(args.substrate) | {"vss"},
-                                           LOCAL_MODELS if models else MODELS)
+                                           LOCAL_MODELS if models else MODELS, args.schematic)
     except (JunctionError, OSError) as error:
         print(f"core_junctions: {error}", file=sys.stderr)
         return 1
@@ -307,11 +446,17 @@ def main(argv=None):
         Path(args.merged_output).write_text(merged_text)
     if args.probe_output:
         Path(args.probe_output).write_text(dotted(text, args.instances.split(",")))
-    for junction, magic, kit_values, factor in summary:
+    for members, *_ in summary:
+        for junction in members:
+            if junction["island"] != junction["anode"]:
+                print(f"{junction['kind']} {junction['island']} {junction['cathode']}: the layout joins "
+                      f"{junction['island']} to vss, so this junction sits between vss and {junction['cathode']}")
+    for members, magic, kit_values, factor in summary:
         errors = " ".join(f"{100 * ((factor * value + magic) / value - 1):+.1f}%"
                           for value in kit_values)
         kit_text = " ".join(f"{value * 1e15:.2f}" for value in kit_values)
-        print(f"{junction['kind']} {junction['anode']} {junction['cathode']}: "
+        names = " and ".join(f"{junction['kind']} {junction['island']}" for junction in members)
+        print(f"{names} {members[0]['cathode']}: "
               f"magic {magic * 1e15:.2f} fF, kit {kit_text} fF at {BIASES} V, "
               f"scale {factor:.4f}, error {errors}")
     return 0

@@ -192,3 +192,103 @@ def test_junction_models_need_the_kit(tmp_path):
                     "--models-output", str(tmp_path / "models.spice"),
                     "--pdk-root", str(tmp_path / "nokit"))
     assert result.returncode == 1 and "no kit diode models" in result.stderr
+
+
+def run_merged(tmp_path, netlist=CASES / "junctions_merged.spice", report=CASES / "junctions_merged.report",
+               schematic=CASES / "junctions_schematic.spice"):
+    return run(tmp_path, netlist, report, "--schematic", str(schematic),
+               "--merged-output", str(tmp_path / "merged.spice"))
+
+
+def changed(tmp_path, case, *changes):
+    text = (CASES / case).read_text()
+    for change in changes:
+        assert change[0] in text, change
+        text = text.replace(*change)
+    path = tmp_path / f"changed_{case}"
+    path.write_text(text)
+    return path
+
+
+def test_island_on_vss_sits_between_vss_and_its_well(tmp_path):
+    result, output = run_merged(tmp_path)
+    assert result.returncode == 0, result.stderr
+    notes = [line for line in result.stdout.splitlines() if "joins" in line]
+    assert notes == ["pw2dn xtxsh_b2 dnw_txsh: the layout joins xtxsh_b2 to vss, "
+                     "so this junction sits between vss and dnw_txsh"]
+    assert (tmp_path / "merged.spice").read_text().count("nfet") == 2
+
+    diodes = {name: rest for name, *rest in re.findall(
+        r"^xjunction_(\S+) (\S+) (\S+) (\S+) area=(\S+) perim=(\S+)$", output.read_text(), re.M)}
+    assert sorted(diodes) == ["vss_dnw_txsh", "xtxsh_b1_dnw_txsh", "xtxsh_b2_dnw_txsh"]
+    assert diodes["xtxsh_b2_dnw_txsh"][:3] == ["vss", "dnw_txsh", MODELS["pw2dn"]]
+    assert diodes["vss_dnw_txsh"][:3] == ["vss", "dnw_txsh", MODELS["ps2dn"]]
+
+    # both junctions on vss share Magic's 70.80 fF, so one scale sizes both
+    island, well = diodes["xtxsh_b2_dnw_txsh"], diodes["vss_dnw_txsh"]
+    assert float(island[3]) / 184 == pytest.approx(float(well[3]) / 406, rel=1e-4)
+    lines, names = [], []
+    for bias in (1.62, 1.98):
+        tag = str(int(bias * 100))
+        lines += [f"vkit_{tag} kit_{tag} 0 dc {bias} ac 1",
+                  f"xkitp_{tag} 0 kit_{tag} {MODELS['pw2dn']} area=184 perim=62",
+                  f"xkits_{tag} 0 kit_{tag} {MODELS['ps2dn']} area=406 perim=86",
+                  f"vsum_{tag} sum_{tag} 0 dc {bias} ac 1",
+                  f"xsump_{tag} 0 sum_{tag} {MODELS['pw2dn']} area={island[3]} perim={island[4]}",
+                  f"xsums_{tag} 0 sum_{tag} {MODELS['ps2dn']} area={well[3]} perim={well[4]}",
+                  f"csum_{tag} sum_{tag} 0 70.80f"]
+        names += [f"kit_{tag}", f"sum_{tag}"]
+    values = capacitance(lines, tmp_path, names)
+    for name in names[::2]:
+        kit, total = values[name], values[name.replace("kit_", "sum_")]
+        assert abs(total / kit - 1) < 0.05, (name, kit, total)
+
+
+def test_schematic_leaves_a_core_with_every_island_alone(tmp_path):
+    result, _ = run(tmp_path, CASES / "junctions_magic.spice", CASES / "junctions.report",
+                    "--schematic", str(CASES / "junctions_schematic.spice"))
+    assert result.returncode == 0, result.stderr
+    assert "joins" not in result.stdout
+
+
+def test_missing_island_without_schematic_fails(tmp_path):
+    result, output = run(tmp_path, CASES / "junctions_merged.spice", CASES / "junctions_merged.report")
+    assert result.returncode == 1 and "no net xtxsh_b2" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("case, changes, message", [
+    # the schematic keeps the island, so the extraction lost it for another reason
+    ("junctions_stack.spice", [("xm2 rf g2 n1 vss", "xm2 rf g2 n1 b2"), ("xrb2 vss vss", "xrb2 b2 vss")],
+     "no net xtxsh_b2, which the schematic holds"),
+    # a second island missing where one body is on vss
+    ("junctions_merged.report", [("xtxsh_b1 dnw", "xtxsh_b7 dnw")],
+     "2 islands of xtxsh against 1 of its transistors"),
+    # an island of no instance
+    ("junctions_merged.report", [("xtxsh_b2 dnw", "xtxhs_b2 dnw")], "no instance of the schematic owns it"),
+    # a well that is not in the extraction
+    ("junctions_merged.report", [("vss dnw_txsh", "vss dnw_txsx")], "no net dnw_txsx"),
+    # the extraction puts no transistor of the stack on vss
+    ("junctions_merged.spice", [("xtxsh_n1 vss sky130", "xtxsh_n1 xtxsh_b1 sky130"),
+                                ("tx vss sky130", "tx xtxsh_b1 sky130")],
+     "no transistor of xtxsh with its body on vss"),
+    ("junctions_schematic.spice", [("junctions_stack.spice", "absent.spice")], "no schematic file"),
+    ("junctions_schematic.spice", [(".subckt switch_core", ".subckt other_core")], "no subcircuit switch_core"),
+    ("junctions_schematic.spice", [("xtxsh tx ctl vss stack", "xtxsh tx vss stack")], "gives stack 2 nets, not 3"),
+])
+def test_missing_net_for_another_reason_fails(tmp_path, case, changes, message):
+    path = changed(tmp_path, case, *changes)
+    if case == "junctions_stack.spice":
+        schematic = changed(tmp_path, "junctions_schematic.spice", ("junctions_stack.spice", path.name))
+        result, output = run_merged(tmp_path, schematic=schematic)
+    elif case == "junctions_schematic.spice":
+        # beside the stack file that it includes
+        (tmp_path / "junctions_stack.spice").write_text((CASES / "junctions_stack.spice").read_text())
+        result, output = run_merged(tmp_path, schematic=path)
+    elif case.endswith(".report"):
+        result, output = run_merged(tmp_path, report=path)
+    else:
+        result, output = run_merged(tmp_path, netlist=path)
+    assert result.returncode == 1, result.stdout
+    assert message in result.stderr, result.stderr
+    assert not output.exists() and not (tmp_path / "merged.spice").exists()
