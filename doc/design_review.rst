@@ -256,3 +256,162 @@ benches and documents.
      - Each share and the stack's swing are taken about their means over the
        window.
      - ``test_inner_node_offset``.
+
+Drawn core, model and flow as landed
+------------------------------------
+
+The landed tree was run as a new user would run it, CI was run on a clean
+clone, a circuit fault was drawn by hand and extracted, the transistor
+compression was swept beyond the project's own points, and the second harmonic
+of the drawn core was traced through its extraction. V1 is fixed in this tree.
+V2 to V11 concern the model, the schematic and the datasheet, and come with
+the work that brings those views into agreement with the drawn core. They are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - The pending reason of ``tx_shunt_body_to_vss`` said the slip cannot be
+       drawn. The island tied to the ground line in the layout, with the
+       device's body on ``vss`` in the schematic, passes LVS, and the top
+       ``tx_shunt`` share rises from 0.33 to 0.59 at tt, while the model's
+       fit is refused on that circuit (residual 0.0103 in state ``rxsh``),
+       which is no catch.
+     - medium
+     - The reason is corrected and the schematic-only case stays listed. The
+       drawn slip is the circuit fault ``tx_shunt_body_to_vss_drawn``. The
+       rows ``stack_share_txsh`` and ``stack_share_rxser`` read the AC bench
+       ``stack_share`` of the core alone, and ``make core-netlist`` writes
+       the merged netlist when a junction net is merged into ``vss``.
+     - The fault ``tx_shunt_body_to_vss_drawn``, caught by
+       ``stack_share_txsh`` at every corner (0.594 to 0.606) in the signoff
+       run of 2026-12-23 20:01 UTC (``doc/records.md``), where
+       ``tx_shunt_body_to_vss`` stays the listed miss with its corrected
+       reason; ``tests/test_core_junctions.py`` for the merged island.
+   * - V2
+     - ``vdd`` left open or at 0 V in the model gives a Tx loss of 14.9 dB
+       with no message.
+     - high
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V3
+     - The model's parameter file check counts lines only, so a repeated
+       name or a suffixed one is taken.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V4
+     - With ``rst_n`` low from time 0, or ``tx_en`` unknown at reset
+       release, the model's outputs stay unknown.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V5
+     - The model's compression law is a dead zone, with no compression below
+       about 22 dBm and too much above, and its isolation is 1.5 dB better
+       than the transistors' at tt.
+     - high
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V6
+     - The deep n-wells couple to substrate through 33 to 185 fF, so their
+       100 kohm returns do not keep them off AC ground, and the schematic,
+       which has no well capacitance, gives a second harmonic 13 dB better
+       than the drawn core's.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V7
+     - The datasheet omits a stopped clock, a short ``tx_en`` pulse, the
+       model's ``vdd`` against its fit and the Touchstone port order.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V8
+     - ``make typical`` runs on every core with no jobs setting and leaves
+       six tables with no row keys.
+     - low
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V9
+     - The schematic's switch devices leave the gate edges out of ``pd`` and
+       ``ps``, so their sidewall junctions are lost.
+     - low
+     - Comes with the views' agreement. Not built yet. The drawn driver's
+       schematic gives ``pd`` and ``ps`` as Magic writes them.
+     - Not built yet for the switch devices.
+   * - V10
+     - The datasheet gives no transistor P1dB.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+   * - V11
+     - No bench prints the peak terminal voltages of the switch devices, and
+       the on ``tx_series`` gate reaches 2.06 V at ff_hot and 12 dBm.
+     - medium
+     - Comes with the views' agreement. Not built yet.
+     - Not built yet.
+
+Hard macro and high-power plan
+------------------------------
+
+The plan for the hard macro and the high-power transmit mode was reviewed in
+the same way. The macro is built in this tree. The high-power mode is not, and
+H1 to H5 come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - With the off gates alone at ``vneg``, the bodies of the off stacks,
+       returned to 0 V, are about 0.58 V forward at 20 dBm, and the on
+       ``tx_series`` gate reaches about 2.12 V at ff_hot.
+     - high
+     - The stacks' body returns move to ``vneg`` with their gates, with rows
+       on junction bias and terminal voltages at 20 dBm. Comes with the
+       high-power mode.
+     - Not built yet.
+   * - H2
+     - A pump start-up and the 20 dBm window at 0.1 ps inside
+       ``compression`` would add about 16 minutes of CI on 8 cores.
+     - high
+     - A bench of its own from the pump's settled state, and a coarse
+       start-up bench. Comes with the high-power mode.
+     - Not built yet.
+   * - H3
+     - ``hp_en`` or ``tx_en`` falling with the PA still at 20 dBm, or a
+       stopped clock with ``hp_ready`` high.
+     - high
+     - ``hp_ready`` falls first, the pump runs a fixed count after it, and
+       the PA must be below 12 dBm before either enable falls. Comes with the
+       high-power mode.
+     - Not built yet.
+   * - H4
+     - The drawn core's straps are sized for 25 mA, and 20 dBm needs 63 mA.
+     - medium
+     - Straps, necks and vias redrawn for the rating. Comes with the
+       high-power mode. The macro's own RF extensions are sized for 25 mA
+       like the core's.
+     - Not built yet.
+   * - H5
+     - The macro has no pins for the pump's clock and enable or for
+       ``vneg``, and the thick-oxide pull-up has about 0.4 V of overdrive at
+       ss_cold.
+     - medium
+     - Pins added with the mode, a layout script and a configuration of kind
+       analog for each new cell, the pull-up sized at ss_cold first. Comes
+       with the high-power mode.
+     - Not built yet.

@@ -45,8 +45,7 @@ OTHER_SOURCES = {
 # signoff's word in the netlist column of values.csv
 NETLIST_WORDS = {
     "schematic": "It says schematic for every row of a run in which any block is simulated from its "
-                 "schematic, as the drivers are here, and the sequencer's netlist of kit cells where a "
-                 "bench holds it.",
+                 "schematic, here the sequencer's netlist of kit cells where a bench holds it.",
     "configured": "It says configured for a bench that simulates the netlist that the configuration "
                   "names for its cell, here the extracted core alone.",
     "layout": "It says layout where every block of the run is simulated from its extracted layout.",

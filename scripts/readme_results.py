@@ -75,12 +75,16 @@ def worst(spec, figures):
 
 
 def table(specs, drawn, values, label):
-    extracted = ", ".join(f"`{name}`" for name in drawn) or "no block"
+    names = [f"`{name}`" for name in drawn]
+    if len(names) > 1:
+        extracted = ", ".join(names[:-1]) + f" and {names[-1]} were simulated from their extracted layouts"
+    else:
+        extracted = f"{names[0] if names else 'no block'} was simulated from its extracted layout"
     lines = [BEGIN, "",
              f"Figures of the {label}, worst over its corners and samples. The netlist column is "
              "signoff's own word for the run, which says schematic wherever any block of the run "
-             f"is simulated from its schematic. In this run {extracted} was simulated from its "
-             "extracted layout and every other block from its schematic.", "",
+             f"is simulated from its schematic. In this run {extracted}, "
+             "and every other block from its schematic.", "",
              "| row | about | worst | where | netlist | limit |",
              "|---|---|---|---|---|---|"]
     for name, spec in specs.items():

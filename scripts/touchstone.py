@@ -10,7 +10,7 @@ from measure import MeasureError, one_line
 from measure.sparams import load
 
 MODES = ("tx", "rx")
-EXTRACTED = "* switch_core, extracted by the project"
+EXTRACTED = {"switch_core": "* switch_core, extracted by the project", "ctrl_driver": "* ctrl_driver, extracted by Magic"}
 
 
 def corner_conditions(limits, name):
@@ -21,14 +21,16 @@ def corner_conditions(limits, name):
 
 
 def title(folder, source, mode, corner, conditions):
-    # the deck names switch_core by its schematic, so the run's own cell file tells which netlist ran
+    # the deck names the drawn cells by their schematics, so the run's own cell file tells which netlists ran
     cells = os.path.join(folder, "cells.spice")
     with open(cells) as netlist:
-        if EXTRACTED not in netlist.read().splitlines():
-            raise MeasureError(f"{cells} does not hold the extracted switch_core")
+        lines = netlist.read().splitlines()
+    for cell, marker in EXTRACTED.items():
+        if marker not in lines:
+            raise MeasureError(f"{cells} does not hold the extracted {cell}")
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(source), datetime.timezone.utc)
     return (f"! gleam_antenna {mode} mode, corner {corner} ({conditions}), extracted switch_core with core_straps "
-            f"and ctrl_driver schematics, signoff sim of {stamp:%Y-%m-%d %H:%M} UTC\n")
+            f"and extracted ctrl_driver, signoff sim of {stamp:%Y-%m-%d %H:%M} UTC\n")
 
 
 def main():

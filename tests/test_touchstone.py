@@ -22,7 +22,8 @@ def runs(tmp_path):
         for corner in CORNERS:
             run = folder / f"{mode}_sparams" / corner
             run.mkdir(parents=True)
-            (run / "cells.spice").write_text("* The cells of bench\n* switch_core, extracted by the project\n")
+            (run / "cells.spice").write_text("* The cells of bench\n* ctrl_driver, extracted by Magic\n"
+                                             "* switch_core, extracted by the project\n")
             data = run / f"{mode}.s3p"
             data.write_text(CASE.read_text())
             os.utime(data, (STAMP, STAMP))
@@ -43,7 +44,7 @@ def test_files_and_titles(runs, tmp_path):
         "gleam_antenna_tx_ss_cold.s3p", "gleam_antenna_tx_tt.s3p"]
     lines = (output / "gleam_antenna_rx_ss_cold.s3p").read_text().splitlines(keepends=True)
     assert lines[0] == ("! gleam_antenna rx mode, corner ss_cold (ss, 1.62 V, -40 C), extracted switch_core with "
-                        "core_straps and ctrl_driver schematics, signoff sim of 2026-12-23 09:41 UTC\n")
+                        "core_straps and extracted ctrl_driver, signoff sim of 2026-12-23 09:41 UTC\n")
     assert "".join(lines[1:]) == CASE.read_text()
     assert (output / "gleam_antenna_tx_tt.s3p").read_text().startswith("! gleam_antenna tx mode, corner tt (tt, 1.8 V, 27 C)")
 
@@ -60,6 +61,11 @@ def spoil_schematic(runs):
     (runs / "tx_sparams" / "ss_cold" / "cells.spice").write_text("* The cells of bench\n* switch_core\n")
 
 
+def spoil_driver_schematic(runs):
+    (runs / "rx_sparams" / "tt" / "cells.spice").write_text(
+        "* The cells of bench\n* ctrl_driver\n* switch_core, extracted by the project\n")
+
+
 def spoil_no_cells(runs):
     (runs / "rx_sparams" / "tt" / "cells.spice").unlink()
 
@@ -68,6 +74,7 @@ def spoil_no_cells(runs):
     (spoil_missing, "rx_sparams/ss_cold/rx.s3p does not exist"),
     (spoil_garbled, "tx_sparams/tt/tx.s3p"),
     (spoil_schematic, "does not hold the extracted switch_core"),
+    (spoil_driver_schematic, "does not hold the extracted ctrl_driver"),
     (spoil_no_cells, "No such file"),
 ])
 def test_bad_run_fails(runs, tmp_path, spoil, reason):

@@ -46,23 +46,23 @@ The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold 
 
 ## Results
 
-Every figure comes from the drawn core, extracted by Magic with its parallel fingers merged, with the strap resistance that the layout script computes in series with its ports, and from the schematics of the drivers and the sequencer. The table below is a generated section, written by `make readme` (`scripts/readme_results.py`) from `build/signoff/gleam_antenna/spec/values.csv` of the run that it names. The binding rows are at 2.45 GHz.
+Every figure comes from the drawn core, extracted by Magic with its parallel fingers merged, with the strap resistance that the layout script computes in series with its ports, from the drawn drivers, extracted by Magic, and from the sequencer's synthesised netlist of kit cells. The table below is a generated section, written by `make readme` (`scripts/readme_results.py`) from `build/signoff/gleam_antenna/spec/values.csv` of the run that it names. The binding rows are at 2.45 GHz.
 
 <!-- results: written by scripts/readme_results.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 14:56 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` was simulated from its extracted layout and every other block from its schematic.
+Figures of the signoff run of 2026-12-23 20:01 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` and `ctrl_driver` were simulated from their extracted layouts, and every other block from its schematic.
 
 | row | about | worst | where | netlist | limit |
 |---|---|---|---|---|---|
-| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.6353 dB | ss_hot | schematic | at most 1.5 |
-| `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.9383 dB | ss_hot | schematic | at most 1.8 |
-| `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 dB | ss_hot | schematic | at least 25 |
-| `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 dB | ss_hot | schematic | at least 30 |
-| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01795 dB | ss_hot | schematic | at most 1 |
-| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01065 dB | tt sample 7 | schematic | at most 1 |
+| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.6367 dB | ss_hot | configured | at most 1.5 |
+| `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.9383 dB | ss_hot | configured | at most 1.8 |
+| `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 dB | ss_hot | configured | at least 25 |
+| `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 dB | ss_hot | configured | at least 30 |
+| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01797 dB | ss_hot | configured | at most 1 |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01064 dB | tt sample 3 | configured | at most 1 |
 | `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 171.4 ns | ss_hot | schematic | at most 250 |
 | `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 176.7 ns | ss_hot | schematic | at most 250 |
-| `idle_current` | static supply current with the clock stopped, in each mode | 0.003171 uA | tt | schematic | at most 1 |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.003179 uA | tt | schematic | at most 1 |
 | `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
 | `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
 | `model_tx_il` | model minus transistor Tx-mode insertion loss | 0.005298 dB | ff_hot | configured | at least -0.25 and at most 0.25 |
@@ -75,17 +75,40 @@ Figures of the signoff run of 2026-12-23 14:56 UTC, worst over its corners and s
 | `flow_hold_slow` | hold slack at the slow corner with a 5% derate | 0.2741 ns | tt | configured | at least 0 |
 | `flow_setup_fast` | setup slack at the fast corner with a 5% derate | 4.806 ns | tt | configured | at least 0 |
 | `flow_hold_fast` | hold slack at the fast corner with a 5% derate | 0.1045 ns | tt | configured | at least 0 |
-| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.08164 V | ff_hot | schematic | at most 0.5 |
-| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 V | ff_hot | schematic | at least -0.5 |
-| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.2896 V | ff_hot | schematic | at most 0.5 |
-| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2675 V | ff_hot | schematic | at most 0.5 |
-| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from the model fit | 0.3495 | ss_cold | configured | at most 0.4 |
-| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from the model fit | 0.3493 | ff_hot | configured | at most 0.4 |
+| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.08167 V | ff_hot | configured | at most 0.5 |
+| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.0638 V | ff_hot | configured | at least -0.5 |
+| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.2894 V | ff_hot | configured | at most 0.5 |
+| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2673 V | ff_hot | configured | at most 0.5 |
+| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from an AC run of the core alone | 0.3495 | ss_cold | configured | at most 0.4 |
+| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from an AC run of the core alone | 0.3493 | ff_hot | configured | at most 0.4 |
 | `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | tt | schematic | at most 0 |
 
 <!-- end of results -->
 
-![drawn core](doc/switch_core.png)
+## Hard macro
+
+A chip places the switch as one hard macro, `switch_macro`, which holds the drawn core and its four arm drivers. The sequencer is soft. The chip team synthesises `rtl/seq.sv` with its own logic and times it at its own corners (`flow/seq_flow.sh` takes it through the kit's stock OpenROAD flow as an example), and the sequencer's four enables drive the macro's `on_*` pins. `make layout` draws the core (`layout/switch_core.tcl`) and the driver (`layout/ctrl_driver.tcl`), places them in the macro (`layout/switch_macro.tcl`), and has Magic write the macro's GDS and LEF abstract into `build/layout`. `cells/switch_macro.spice` is the macro's schematic, which `cells/gleam_antenna.spice` instantiates beside the sequencer.
+
+| drawn core | hard macro |
+|---|---|
+| ![drawn core](doc/switch_core.png) | ![hard macro](doc/switch_macro.png) |
+
+The macro is 145.4 x 73.9 um (10745 um2). Each driver sits above the head of its arm's control lane, a `vdd` rail runs over the drivers and a `vss` rail under them, tied down both sides to the core's ground strap.
+
+| pin | direction | layer | edge | description |
+|---|---|---|---|---|
+| `tx` | input | metal3 | left | from the power amplifier, 0 V DC |
+| `ant` | inout | metal3 | top | antenna, 0 V DC |
+| `rx` | output | metal3 | right | to the LNA, 0 V DC |
+| `vss` | ground | metal3 | bottom | RF ground of the shunt arms and ground of the drivers |
+| `on_txser`, `on_txsh`, `on_rxser`, `on_rxsh` | input | metal2 | top | arm enables from the sequencer, high turns the arm on |
+| `vdd` | supply | metal2 | top | drivers and deep n-well returns |
+
+The RF and ground pins are metal3 extensions of the core's own straps to the macro's edge. Their resistance (0.226 ohm at `tx`, 0.022 ohm at `ant`, 0.252 ohm at `rx` and 0.003 ohm at `vss`, printed by the layout script) is in series at the macro's pins in `cells/macro_straps.spice`, beside the core's own straps, because the extraction holds capacitance only. The rows of the results table are taken at the core's ports, as the specification binds them. `signoff run signoff/switch_macro.toml` checks the macro's DRC, LVS, which covers the wiring between the core and the drivers, and LEF, and holds its transmit loss from pin to pin with the enables driven: 0.513 dB at tt, 0.644 dB at ss_hot and 0.578 dB at ff_hot against the specification's 1.5 dB, from the extracted macro with both sets of straps at its pins (signoff run of 2026-12-23 20:01 UTC, SIGNOFF PASS, with the layout fault `macro_lanes_crossed` caught by LVS).
+
+The driver is 4.0 x 8.8 um. `signoff run signoff/ctrl_driver.toml` checks its DRC and LVS and holds its output edge, 10 to 90% both ways, into the gate network of `rx_series`, the widest stack, at most 2 ns: 0.108, 0.536 and 0.067 ns rising and 0.041, 0.054 and 0.038 ns falling at tt, ss_cold and ff_hot, from the extracted driver (signoff run of 2026-12-23 20:01 UTC, SIGNOFF PASS). At ss_cold the output leaps to about 0.85 of `vdd` in 0.1 ns, and the rest of the edge follows the gates of the stack charging through their resistors.
+
+## Drawn core
 
 The drawn core is 145.4 x 65.9 um (9582 um2). It passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in `signoff run signoff/switch_core.toml` (the runs recorded in `doc/records.md`), whose own row holds the transmit loss of the core alone, its control pins on 200 ohm, at tt, ss_hot and ff_hot.
 
@@ -95,19 +118,19 @@ The rows are signed off on Magic's linear well capacitance, because signoff refu
 
 ![turnaround at tt](doc/turnaround.png)
 
-The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, and the drawn core. The datasheet, `doc/datasheet.md`, adds the return loss of every port, the model's compression curve and the model against the transistors, in tables written by `make datasheet` (`scripts/datasheet.py`).
+The plots are generated files, written by `make plots` (`scripts/datasheet_plots.py` and `scripts/layout_plot.py`) from the run folders of the same full run and from the built GDS: the loss of both paths and the isolation over 2.40 to 2.50 GHz at the four corners, the gain per RF cycle through both turns at tt with the mode edge marked, the drawn core and the macro. The datasheet, `doc/datasheet.md`, adds the return loss of every port, the model's compression curve and the model against the transistors, in tables written by `make datasheet` (`scripts/datasheet.py`).
 
 Every unmet figure or open item is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), and checks the drawn core's DRC, LVS and extraction (`signoff/switch_core.toml`). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN on `signoff/gleam_antenna.toml`, whose one open item is the planted fault `tx_shunt_body_to_vss`, a listed miss, so gleam-antenna is not signed off. `signoff/switch_core.toml` ends SIGNOFF PASS. The time of each CI run is in `doc/records.md`.
+The project's sign-off is the `signoff` command installed on the machine (`signoff help`), which this project needs and does not contain. It runs the benches at every corner and mismatch sample and holds each figure to the limits of the specification in `signoff/gleam_antenna.limits.toml` (`signoff/gleam_antenna.toml`), checks the DRC, LVS and extraction of the drawn core (`signoff/switch_core.toml`), of the drawn driver (`signoff/ctrl_driver.toml`) and of the hard macro with its LEF abstract (`signoff/switch_macro.toml`), each with one row of its own. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The run of the results table ended SIGNOFF OPEN on `signoff/gleam_antenna.toml`, whose one open item is the planted fault `tx_shunt_body_to_vss`, a listed miss, so gleam-antenna is not signed off. `signoff/switch_core.toml`, `signoff/ctrl_driver.toml` and `signoff/switch_macro.toml` end SIGNOFF PASS. The time of each CI run is in `doc/records.md`.
 
 ## Use
 
 The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with OpenSTA (`sta`), the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
 
-`make layout` draws the core into `build/layout` and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
+`make layout` draws the core and the arm driver into `build/layout` and places them in the hard macro `switch_macro`, with its LEF abstract, and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
 
     make typical
 
@@ -115,7 +138,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 
     make test
 
-`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes the s-parameters of each mode and corner into `build/touchstone`, one Touchstone file each (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance and the schematics of the drivers, whose inputs are held by sources through 1 kohm. The extraction has capacitance but no wire inductance. The target took 6 s on two cores (`make touchstone` of 2026-12-23 12:01 UTC).
+`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes the s-parameters of each mode and corner into `build/touchstone`, one Touchstone file each (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers, whose inputs are held by sources through 1 kohm. The extraction has capacitance but no wire inductance, and the macro's pin extensions are not in these files. The target took 6 s on two cores (`make touchstone` of 2026-12-23 12:01 UTC, when the drivers were still simulated from their schematics).
 
 `.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make harmonics` and `make switching` run the datasheet's harmonics at `ant` and the transients that each mode change puts on the RF ports, `make model-sweep` runs the model's compression from 0 to 25 dBm at each corner, `make junctions` runs every bench on the core with the kit's well junctions added, `make flow` takes the sequencer through the OpenROAD flow into `build/flow` as the `seq_flow` bench does, `make plots` redraws the plots from the last whole run, `make datasheet` rewrites the tables of the datasheet and `make readme` rewrites the results table; their results are in `doc/records.md`.
 
@@ -124,7 +147,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as hand-written SPICE, one a file |
-| `layout/` | the Magic script that draws the switch core |
+| `layout/` | the Magic scripts that draw the switch core and the arm driver and place the hard macro |
 | `rtl/` | the sequencer |
 | `model/` | the real-number SystemVerilog model of the switch |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |

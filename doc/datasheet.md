@@ -60,21 +60,21 @@ The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold 
 
 <!-- electrical: written by scripts/datasheet.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 14:56 UTC, at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
+Figures of the signoff run of 2026-12-23 20:01 UTC, at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
 
-The source column names the netlist of the switch core in each bench, as the run's own cells file records it. Extracted core is the drawn core as Magic extracts it, with its parallel fingers merged and the straps' resistance at its ports. The netlist column of signoff's values.csv uses other words. It says configured for a bench that simulates the netlist that the configuration names for its cell, here the extracted core alone. It says schematic for every row of a run in which any block is simulated from its schematic, as the drivers are here, and the sequencer's netlist of kit cells where a bench holds it.
+The source column names the netlist of the switch core in each bench, as the run's own cells file records it. Extracted core is the drawn core as Magic extracts it, with its parallel fingers merged and the straps' resistance at its ports. The netlist column of signoff's values.csv uses other words. It says configured for a bench that simulates the netlist that the configuration names for its cell, here the extracted core alone. It says schematic for every row of a run in which any block is simulated from its schematic, here the sequencer's netlist of kit cells where a bench holds it.
 
 | row | parameter | min | typ | max | unit | limit | over | source |
 |---|---|---|---|---|---|---|---|---|
-| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.5021 | 0.5021 | 0.6353 | dB | at most 1.5 | 4 corners | extracted core |
+| `tx_il` | Tx-mode insertion loss, tx to ant, from transistors | 0.5021 | 0.5021 | 0.6367 | dB | at most 1.5 | 4 corners | extracted core |
 | `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.7397 | 0.7397 | 0.9383 | dB | at most 1.8 | 4 corners | extracted core |
 | `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 | 44.06 | 44.06 | dB | at least 25 | 4 corners | extracted core |
 | `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 | 44.06 | 44.06 | dB | at least 30 | 4 corners | extracted core |
-| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01062 | 0.01062 | 0.01795 | dB | at most 1 | 4 corners | extracted core |
-| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01059 |  | 0.01065 | dB | at most 1 | 10 samples at tt | extracted core |
-| `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 166.1 | 166.5 | 171.4 | ns | at most 250 | 4 corners | extracted core |
-| `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 167.3 | 170.2 | 176.7 | ns | at most 250 | 4 corners | extracted core |
-| `idle_current` | static supply current with the clock stopped, in each mode | 0.002947 |  | 0.003171 | uA | at most 1 | tt only (3 figures) | extracted core |
+| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01062 | 0.01062 | 0.01797 | dB | at most 1 | 4 corners | extracted core |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.0106 |  | 0.01064 | dB | at most 1 | 10 samples at tt | extracted core |
+| `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 166.1 | 166.9 | 171.4 | ns | at most 250 | 4 corners | extracted core |
+| `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 167.8 | 170.2 | 176.7 | ns | at most 250 | 4 corners | extracted core |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.002954 |  | 0.003179 | uA | at most 1 | tt only (3 figures) | extracted core |
 | `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
 | `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | 4 corners | extracted core |
 | `model_tx_il` | model minus transistor Tx-mode insertion loss | -0.000951 | 0.00104 | 0.005298 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
@@ -87,12 +87,12 @@ The source column names the netlist of the switch core in each bench, as the run
 | `flow_hold_slow` | hold slack at the slow corner with a 5% derate | 0.2741 | 0.2741 | 0.2741 | ns | at least 0 | tt only | schematic |
 | `flow_setup_fast` | setup slack at the fast corner with a 5% derate | 4.806 | 4.806 | 4.806 | ns | at least 0 | tt only | schematic |
 | `flow_hold_fast` | hold slack at the fast corner with a 5% derate | 0.1045 | 0.1045 | 0.1045 | ns | at least 0 | tt only | schematic |
-| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.06799 | 0.07274 | 0.08164 | V | at most 0.5 | 4 corners | extracted core |
-| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.06383 | -0.05915 | -0.04983 | V | at least -0.5 | 4 corners | extracted core |
-| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.268 | 0.2772 | 0.2896 | V | at most 0.5 | 4 corners | extracted core |
-| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2465 | 0.2607 | 0.2675 | V | at most 0.5 | 4 corners | extracted core |
-| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from the model fit | 0.3399 | 0.3426 | 0.3495 |  | at most 0.4 | 4 corners | extracted core |
-| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from the model fit | 0.3377 | 0.3429 | 0.3493 |  | at most 0.4 | 4 corners | extracted core |
+| `body_follow_txser` | on tx_series body above the mean of its drain and source, 12 dBm | 0.06806 | 0.07277 | 0.08167 | V | at most 0.5 | 4 corners | extracted core |
+| `body_follow_txser_negative` | on tx_series body below the mean of its drain and source, 12 dBm | -0.0638 | -0.05911 | -0.04975 | V | at least -0.5 | 4 corners | extracted core |
+| `body_follow_txsh` | largest forward body bias of an off tx_shunt device, 12 dBm | 0.2683 | 0.2772 | 0.2894 | V | at most 0.5 | 4 corners | extracted core |
+| `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2467 | 0.2606 | 0.2673 | V | at most 0.5 | 4 corners | extracted core |
+| `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from an AC run of the core alone | 0.3399 | 0.3426 | 0.3495 |  | at most 0.4 | 4 corners | extracted core |
+| `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from an AC run of the core alone | 0.3377 | 0.3429 | 0.3493 |  | at most 0.4 | 4 corners | extracted core |
 | `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
 
 <!-- end of electrical -->
@@ -101,14 +101,14 @@ The source column names the netlist of the switch core in each bench, as the run
 
 <!-- return loss: written by scripts/datasheet.py; edit the script, not this table -->
 
-Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 14:56 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 20:01 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | mode | port | min (dB) | typ (dB) | max (dB) |
 |---|---|---|---|---|
-| transmit | `ant` | 18.16 | 18.79 | 18.89 |
-| transmit | `tx` | 18.25 | 18.84 | 18.96 |
+| transmit | `ant` | 18.14 | 18.79 | 18.89 |
+| transmit | `tx` | 18.23 | 18.84 | 18.96 |
 | transmit | `rx` | 1.451 | 1.459 | 1.987 |
-| receive | `ant` | 15.79 | 16.41 | 16.43 |
+| receive | `ant` | 15.8 | 16.41 | 16.43 |
 | receive | `tx` | 2.774 | 2.79 | 3.867 |
 | receive | `rx` | 15.75 | 16.35 | 16.38 |
 
@@ -168,14 +168,14 @@ The model starts with the fit of the typical corner. `+gleam_params=FILE` loads 
 
 <!-- model: written by scripts/datasheet.py; edit the script, not this table -->
 
-The model's figures come from the model bench of the signoff run of 2026-12-23 14:56 UTC, which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 14:56 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+The model's figures come from the model bench of the signoff run of 2026-12-23 20:01 UTC, which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 20:01 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | figure | unit | model min | model typ | model max | transistors min | transistors typ | transistors max |
 |---|---|---|---|---|---|---|---|
 | Tx-mode insertion loss, tx to ant | dB | 0.5034 | 0.5034 | 0.6351 | 0.5023 | 0.5023 | 0.6356 |
 | Rx-mode insertion loss, ant to rx | dB | 0.718 | 0.718 | 0.9152 | 0.742 | 0.742 | 0.9409 |
 | antenna-to-Rx isolation in Tx mode | dB | 42.26 | 45.61 | 45.61 | 41.16 | 44.11 | 44.11 |
-| Tx-mode gain compression at 12 dBm available input | dB | 0 | 0 | 0 | 0.01062 | 0.01062 | 0.01795 |
+| Tx-mode gain compression at 12 dBm available input | dB | 0 | 0 | 0 | 0.01062 | 0.01062 | 0.01797 |
 | Tx input P1dB | dBm | 23.65 | 24.08 | 24.64 | not simulated |  |  |
 
 <!-- end of model -->
@@ -188,18 +188,35 @@ The plot shows the model's gain compression against the available power at `tx` 
 
 ## Touchstone files
 
-`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes one Touchstone file for each mode and corner into `build/touchstone` (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance and the schematics of the drivers. The extraction has capacitance but no wire inductance, so the chip's own routing to the pins must be added.
+`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes one Touchstone file for each mode and corner into `build/touchstone` (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers. The extraction has capacitance but no wire inductance, so the chip's own routing to the pins must be added.
 
-## Layout
+## Hard macro
 
-`make layout` draws the switch core into `build/layout/switch_core.gds`, 145.4 x 65.9 um. It contains the four arms with their gate, body and drain-source resistors, the balancing capacitors of the stacks and the deep n-well returns. The drivers (`cells/ctrl_driver.spice`) and the sequencer (`rtl/seq.sv`, taken through the OpenROAD flow by `make flow`) are not part of the drawn core.
+The switch is delivered as one hard macro, `switch_macro`, 145.4 x 73.9 um (10745 um2), which holds the drawn core and its four arm drivers. The sequencer is soft RTL (`rtl/seq.sv`), which the chip team synthesises and times with its own logic. Its four enables (`tx_series_on`, `tx_shunt_on`, `rx_series_on`, `rx_shunt_on`) drive the macro's `on_txser`, `on_txsh`, `on_rxser` and `on_rxsh` pins, and each driver turns its arm on while its pin is high. The sequencer's break-before-make holds only if every enable reaches its pin without a path that differs in polarity, so the enables must be wired straight, with buffers at most. `make layout` writes the macro's GDS and its LEF abstract (`build/layout/switch_macro.gds`, `build/layout/switch_macro.lef`, CLASS BLOCK, everything other than the pins covered as obstruction). The macro's schematic is `cells/switch_macro.spice`.
 
-| pin | layer |
+| pin | direction | layer | edge | position (um from the lower left corner) |
+|---|---|---|---|---|
+| `tx` | input | metal3 | left | y 40.45 to 48.85 |
+| `ant` | inout | metal3 | top | x 50.23 to 80.77 |
+| `rx` | output | metal3 | right | y 16.45 to 24.85 |
+| `vss` | ground | metal3 | bottom | x 22.7 to 122.7 |
+| `on_txser` | input | metal2 | top | x 21.595 to 21.895 |
+| `on_txsh` | input | metal2 | top | x 31.395 to 31.695 |
+| `on_rxsh` | input | metal2 | top | x 113.705 to 114.005 |
+| `on_rxser` | input | metal2 | top | x 123.505 to 123.805 |
+| `vdd` | supply | metal2 | top | x 42.85 to 44.35 |
+
+At 12 dBm available the transmit path carries 25 mA peak, and the chip's wiring to `tx` and `ant` must be sized for it. The macro's metal3 pins are extensions of the core's straps, held to the kit's average-current limit at that peak. Their resistance from the core's ports to the pins is 0.226 ohm at `tx`, 0.022 ohm at `ant`, 0.252 ohm at `rx` and 0.003 ohm at `vss` (`build/layout/switch_macro.report`), and `cells/macro_straps.spice` places it at the macro's pins in simulation. The electrical tables above are taken at the core's ports with the core's own straps. From pin to pin, the transmit loss of the extracted macro with its enables driven through 1 kohm is 0.513 dB at tt, 0.644 dB at ss_hot and 0.578 dB at ff_hot (row `macro_tx_il` of `signoff/switch_macro.toml`, run of 2026-12-23 20:01 UTC), about 0.02 dB above the core alone.
+
+The driver (`layout/ctrl_driver.tcl`, 4.0 x 8.8 um) is signed off alone by `signoff/ctrl_driver.toml`. Its output edge into the gate network of `rx_series`, the widest stack, from an input edge through 1 kohm, is from the extracted driver (run of 2026-12-23 20:01 UTC):
+
+| edge, 10 to 90% of `vdd` | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| rising (ns) | 0.108 | 0.536 | 0.067 | at most 2 |
+| falling (ns) | 0.041 | 0.054 | 0.038 | at most 2 |
+
+| drawn core | hard macro |
 |---|---|
-| `ant`, `tx`, `rx`, `vss` | metal3 |
-| `ctl_txser`, `ctl_txsh`, `ctl_rxser`, `ctl_rxsh` | metal2 |
-| `vdd` | metal1 |
+| ![drawn core](switch_core.png) | ![hard macro](switch_macro.png) |
 
-A `ctl_*` pin high turns its arm on. At 12 dBm the transmit path carries 25 mA peak, and the chip's wiring to `tx` and `ant` must be sized for it. The netlist for simulation is `build/extracted/switch_core_merged.spice` from `make core-netlist`, with `cells/core_straps.spice` in series with its ports as `cells/gleam_antenna.spice` places it.
-
-![drawn core](switch_core.png)
+The drawn core (`layout/switch_core.tcl`, 145.4 x 65.9 um) contains the four arms with their gate, body and drain-source resistors, the balancing capacitors of the stacks and the deep n-well returns. The netlist for simulation is `build/extracted/switch_core_merged.spice` from `make core-netlist`, with `cells/core_straps.spice` in series with its ports.

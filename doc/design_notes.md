@@ -35,7 +35,7 @@ The gate resistors scale as 4.8 Mohm·um over the device width. With the off gat
 
 Each stack carries kit MIM capacitors across its top device (7 x 7 um, about 100 fF) and its middle device (4 x 4 um, about 35 fF), and a 50 kohm `res_high_po` across every device. The resistors hold the inner nodes at 0 V DC under a 12 dBm drive. The deep n-well of each arm returns to `vdd` through 100 kohm, so the p-well junctions do not tie the bodies to AC ground.
 
-The arm drivers are two inverters, the output stage 8 um of pfet and 4 um of nfet, about 200 ohm against the 4 kohm of a stack's gate resistors in parallel.
+The arm drivers are two inverters, the output stage 8 um of pfet and 4 um of nfet. The pull-up is about 400 ohm at tt and 550 ohm at ss_cold, read from the first 0.1 ns of the rising edge in `driver_edge` (`signoff run signoff/ctrl_driver.toml` of 2026-12-23 20:01 UTC, extracted driver), against the 4 kohm of a stack's gate resistors in parallel. The drawn driver (`layout/ctrl_driver.tcl`) is 4.0 x 8.8 um, with its nfets over a substrate tap under the `vss` rail and its pfets under an n-well tap and the `vdd` rail. The kit's generator alternates the gate contacts of fingers shorter than 0.26 um between their two ends, which would box in the source straps, so the script draws one gate contact of its own at each device at the generator's spacing.
 
 ## Layout
 
@@ -44,6 +44,8 @@ The arm drivers are two inverters, the output stage 8 um of pfet and 4 um of nfe
 ![drawn core](switch_core.png)
 
 The plot is written by `make plots` (`scripts/layout_plot.py`, KLayout) from the built GDS.
+
+`layout/switch_macro.tcl` places the core with its lower left corner at the origin of `switch_macro` and the four drivers in a row above its top edge. Each driver is turned so that its `out` faces the core. On each side the outer lane (`ctl_txser`, `ctl_rxser`) has its driver straight above it, and the inner lane, 0.6 um away, turns along the top edge to its driver beside it and then runs straight up. Each enable runs straight up from its driver's `in` to the macro's top edge. The `vdd` rail runs over the drivers on metal1 and one metal2 strap joins it to the core's `vdd` line and carries on to the `vdd` pin. The `vss` rail runs under the drivers and down both sides on metal2 to the two ends of the core's ground strap. The RF and ground pins are metal3 extensions of the core's straps to the nearest edge that metal3 can reach. For `rx` that is the right edge, because `rx_shunt` and the ground strap lie between the `rx` strap and the bottom edge on metal3.
 
 | arm | p-well island (um) | deep n-well (um) |
 |---|---|---|
@@ -130,6 +132,8 @@ The `model` bench (`measure/model.py`) fits the parameters at each corner from t
 | gate time constant | the arm on, control source swept from 100 kHz to 10 GHz | first-order fit of each gate's response where it is above 0.3, the largest gate of the arm |
 
 The off series stack's through admittance has a small negative real part (-0.015 mS in `rx_series`, against 1.3 mS at 2.45 GHz), because its inner nodes lose to ground. A negative conductance is not a physical parameter, so the model's off series arm is a capacitance alone and the difference counts in the residual. The bench stops when a fitted parameter is not positive, when the model misses any s-parameter of a fit state by more than 0.01, when a gate misses its first-order fit by more than 0.05, or when a conduction table falls by more than 0.001 between levels. The on series arm's change of its nodes' admittance (0.02 mS at `ant`) and the direct coupling of `tx` and `rx` (0.13 fF) are left out.
+
+The rows `stack_share_txsh` and `stack_share_rxser` read the shares from the `stack_share` bench (`benches/stack_share.sp`), an AC deck of the same core in the same state with the same probes, which needs no fit. A core that the fit refuses, such as one with a stacked device's body on `vss`, therefore still gives those rows a value. At tt the two benches agree to nine digits.
 
 The fits of the `make model-sweep` run of 2026-12-23 12:08 UTC (`signoff sim signoff/gleam_antenna.toml model`, the extracted core at each corner) are below. The model's loss stays within 0.006 dB of the transistors in transmit and 0.026 dB in receive, and its worst s-parameter residual over the fit states is 0.0041.
 

@@ -83,3 +83,27 @@ The model finds the clip conductance of each off arm from the swing across it, a
 ## Gates of an off stack are not first order
 
 The gate time constant was first fitted from the response of each gate to its control source with the arm off and on. With the arm off, the gates of a stack couple to the floating bodies and inner nodes, and a first-order fit missed the middle gate of `tx_shunt` by 0.16 at tt (bound 0.05). With the arm on, every gate fits a first-order response within 0.001, at 8.2 to 8.8 ns at tt. The model takes the on-state fit, which is the slower of the two.
+
+## Stack shares lost with the model fit
+
+The drawn body fault, `tx_shunt_body_to_vss_drawn`, joins the top `tx_shunt` island to the ground line in the layout and puts that device's body on `vss` in the schematic. LVS matches it, and the top device's share of the stack's swing rises from 0.34 to about 0.60. The rows `stack_share_txsh` and `stack_share_rxser` then read their figures from the model bench, whose fit of the faulted core was refused ("the model misses state rxsh by 0.01032 in s, over 0.01" at tt), so the rows had no value, which is no catch. Fix: the shares come from their own AC deck of the core alone, `benches/stack_share.sp`, which reads the same node voltages as the model's fit and no fit at all. The fault is caught at every corner (0.594 to 0.606), and on the unfaulted core both benches give the same shares at tt to nine digits. The model keeps its own share for its clipping law.
+
+## Junction views stopped by an island on vss
+
+With the same fault, `make core-netlist` stopped ("build/extracted/switch_core.spice has no net xtxsh_b3"), because the island's net is merged into `vss` and the layout report still names it, so the merged netlist that signoff simulates was never written. `scripts/core_junctions.py` now reads the schematic as well. An island net that the extraction lacks is taken as joined to `vss` only when the schematic lacks it too, when the schematic has exactly as many transistors of that instance with their body on `vss` as the instance has islands missing, and when the extraction holds such a transistor. Its junction is then placed between `vss` and its well, and one printed line says so. Magic's capacitance between `vss` and that well covers both the well's own junction and the island's, so the two diodes are scaled together against it. Any other missing net still stops the build.
+
+## Second driver dropped from the macro
+
+The first build of `switch_macro` held one driver where four were placed, and the script stopped because the label `xdtxsh/out` could not be found. Each copy of `ctrl_driver` was placed at the origin and moved, and Magic refuses a copy that would lie on an identical copy of the same cell ("would end up on top of an identical copy of itself"), so it forgot the second one without an error. Every copy is now placed at its own spare spot before it is turned and moved into place.
+
+## Ground vias of the macro's side rails against the core's tap vias
+
+The first DRC run of `switch_macro` found `via2.2` (via2 spacing, 28 places) and `m3.4` (met3 enclosure of via2) at both ends of the ground strap. The side rails that take the drivers' `vss` down to the ground strap had their via2 array across the whole rail, and the array came within 0.135 um of the via2 that joins the core's substrate tap line to the same strap, just inside the rail. The array had also been drawn to the edge of the met3 it sits on. The vias now stand in the outer half of each rail, 0.1 um inside its metal, and DRC is clean.
+
+## Resistance of the macro's pins in no figure
+
+The macro's RF and ground pins are metal3 extensions of the core's straps to its edge, 0.226 ohm at `tx` and 0.252 ohm at `rx`, and the extraction holds capacitance only, so the first run of `macro_tx_il` (0.492 dB at tt) left them out. `layout/switch_macro.tcl` prints each extension's resistance, `cells/macro_straps.spice` holds those values beside `core_straps` at the macro's pins in `cells/gleam_antenna.spice` and `benches/macro_sparams.sp`, and `tests/test_core_straps.py` holds them to the printed figures. The row then read 0.513 dB at tt.
+
+## Record benches lost their control nets in the macro
+
+Once `cells/gleam_antenna.spice` instantiated `switch_macro`, the record benches `switching` and `pa_driving` stopped with an unknown subcircuit, and the `ctl_*` nets that `idle` and `switching` probe moved from `xtop` to `xtop.xmacro`. Every bench that instantiates the top now includes the macro's schematic and its straps, and probes `xtop.xmacro.ctl_*`.

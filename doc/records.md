@@ -1,6 +1,35 @@
 # Recorded runs
 
-The figures of the first six sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The drivers and the sequencer are simulated from their schematics. The last sections keep the runs of the first cut, which come from the schematic.
+The figures of the first sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The sequencer is simulated from its synthesised netlist of kit cells. The drivers are simulated from Magic's extraction of their layout in the runs from 20:01 UTC on, and from their schematics before. The last sections keep the runs of the first cut, which come from the schematic.
+
+## Full sign-off run with the drawn drivers, 2026-12-23
+
+`signoff run signoff/gleam_antenna.toml` on 8 cores, started 20:01 UTC on the tree of commit fe5f1a1 with the drivers simulated from Magic's extraction of `layout/ctrl_driver.tcl` and the core from its merged extraction, took about 1500 s: `spec` 725 s and `faults` 775 s, part of the second while `make test` ran beside it. Its verdict was SIGNOFF OPEN, with one item open, the listed miss `tx_shunt_body_to_vss`. Every row passed (26 of 26 items). The README's results table, the datasheet's tables and the plots of loss, return loss and turnaround are written from this run (`make readme datasheet`, `scripts/datasheet_plots.py`). The plot of compression keeps the runs that its title names.
+
+Against the run of 14:56 UTC, with the drivers' schematics and their 10 fF wire load, the rows at tt moved by no more than their step. `tx_il` read 0.502081 against 0.50207 dB, `isolation` 44.0639 against 44.064 dB, `rx_il` 0.739713 against 0.73973 dB, `function` 0 errors and 0 ns of overlap with a dwell of 62.641 against 62.63 ns, and `turnaround_to_tx` 166.9 against 166.5 ns, one RF cycle of the envelope. The worst figure of every row is in the README's table.
+
+| row | tt | ss_hot | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| `stack_share_txsh` (`stack_share`) | 0.3426 | 0.3494 | 0.3495 | 0.3399 | at most 0.40 |
+| `stack_share_rxser` (`stack_share`) | 0.3429 | 0.3386 | 0.3377 | 0.3493 | at most 0.40 |
+
+| fault | aimed at | result |
+|---|---|---|
+| `tx_shunt_body_to_vss_drawn` | `spec:stack_share_txsh` | caught: 0.594 to 0.606 at all four corners |
+| `tx_shunt_top_capacitor_small` | `spec:stack_share_txsh` | caught: 0.419 to 0.426 at all four corners |
+| `tx_shunt_body_resistor_to_vdd` | `spec:body_follow_txsh` | caught: 0.616 to 0.841 V at all four corners |
+| `seq_no_dwell` | `spec:function_tt` | caught: 6 errors at tt |
+| `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught, a listed miss: the schematic-only patch no longer matches the drawn core, so every run gave no value |
+
+Each `compression` run took 200 to 245 s, each `function` run about 260 s and each `turnaround` run 140 to 190 s, from deck written to log closed, against about 180, 160 and 100 s in the run of 08:00 UTC below.
+
+### CI run of commit 0affc98
+
+Commit 0affc98 draws every layout script with one pattern rule of the Makefile. `.ci/run` on a clean clone of it, with `../shared` beside it, an empty `HOME` and `CI=true`, started 21:31 UTC on 8 cores and ended with exit status 0 in 1703 s (28 min 23 s): 298 tests passed in 217 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 617 s, 26 of 26 items, `faults` 819 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS.
+
+### CI run of commit e9c9e7a
+
+`.ci/run` on a clean clone of commit e9c9e7a with `../shared` beside it, an empty `HOME` and `CI=true`, started 20:40 UTC on 8 cores, ended with exit status 0 in 1664 s (27 min 44 s, 108 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the three layouts and the core's netlists from source, passed 298 tests in 179 s, and ran the four configurations side by side: `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 726 s, 26 of 26 items, `faults` 694 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`) with the figures of the 20:01 run above, and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS, the last with `macro_lanes_crossed` caught. The faults check ran with about one core busy for much of its time, and it and the slower transients with the extracted drivers set the length of the run, 3 minutes under the 30 that CI aims at.
 
 ## Full sign-off run with the model, the sequencer's bench and its flow, 2026-12-23
 
@@ -106,9 +135,32 @@ The model's dead zone gives no compression below its hold swing, about 20 dBm, w
 
 The row `stack_share_txsh` (at most 0.40) catches it at every corner. The smaller capacitor also loads `tx` less, so the transmit loss falls by 0.008 dB, and the model still tracks the transistors within 0.006 dB in transmit and 0.026 dB in receive with it applied.
 
+## Stack shares on their own bench, 2026-12-23
+
+`benches/stack_share.sp` simulates the drawn core alone with every arm off, each stack driven from its top end, in AC at 2.45 GHz. It was run at the four corners (`signoff sim signoff/gleam_antenna.toml stack_share`) on the tree of commit 8d2c243 at 19:23 UTC, and on two copies of that tree, each with one fault aimed at `stack_share_txsh` applied and `make layout core-netlist` run. In both copies `signoff extract signoff/switch_core.toml switch_core` matched the faulted layout and schematic. The faulted runs started at 19:23 UTC (`tx_shunt_body_to_vss_drawn`) and 19:24 UTC (`tx_shunt_top_capacitor_small`).
+
+| corner | `stack_share_txsh` | `stack_share_rxser` | `stack_share_txsh` with `tx_shunt_body_to_vss_drawn` | `stack_share_txsh` with `tx_shunt_top_capacitor_small` |
+|---|---|---|---|---|
+| tt | 0.3426 | 0.3429 | 0.5949 | 0.4240 |
+| ss_hot | 0.3494 | 0.3386 | 0.5943 | 0.4186 |
+| ss_cold | 0.3495 | 0.3377 | 0.6019 | 0.4237 |
+| ff_hot | 0.3399 | 0.3493 | 0.6063 | 0.4258 |
+
+Both faults fail the row (at most 0.40) at every corner, and neither moves `stack_share_rxser` by more than 0.0001. The model bench at tt (19:24 UTC) fitted the same shares to nine digits (0.342630975 and 0.342916654, against 0.34263097520 and 0.34291665359 from the new bench). On the drawn body fault it stopped at tt (19:24 UTC) with "the model misses state rxsh by 0.01032 in s, over 0.01", which is why the rows no longer read the model. `signoff run --only` takes whole checks and groups, not one fault, so these faults were run by hand and not through the `faults` check.
+
 ## Drawn core alone
 
 `signoff run signoff/switch_core.toml`, 07:37 UTC, took 40 s and ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched (38 devices and 9 ports), extraction with 1863 fF of wiring, `switch_core.area_um2` 9581.9, and the layout fault `tx_shunt_island_to_vss` caught by `lvs`. The core's own row, `core_tx_il`, the transmit loss of the core with its straps and its control pins on 200 ohm, read 0.486 dB at tt, 0.618 dB at ss_hot and 0.552 dB at ff_hot against the project's bound of 1.5 dB. That configuration simulates signoff's own extraction, finger by finger.
+
+## Hard macro and driver alone
+
+`signoff run signoff/switch_macro.toml`, 20:01 UTC on 2026-12-23 on the tree of commit fe5f1a1, took 18 s and ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched (54 devices and 9 ports), the LEF abstract true of the layout (9 pins, 145.4 by 73.9 um, no metal outside a pin or obstruction), extraction with 1949 fF of wiring, `switch_macro.area_um2` 10745, and the layout fault `macro_lanes_crossed` caught by `lvs`. The macro's own row, `macro_tx_il`, the transmit loss from the `tx` pin to the `ant` pin with the core's straps and the pins' extensions (`cells/macro_straps.spice`) in series and the enables driven through 1 kohm, read 0.513 dB at tt, 0.644 dB at ss_hot and 0.578 dB at ff_hot against the specification's 1.5 dB. An earlier run of 19:30 UTC without the extensions' resistance read 0.492, 0.623 and 0.557 dB, so the extensions (0.226 ohm at `tx`, 0.022 ohm at `ant`) cost 0.021 dB.
+
+`signoff run signoff/ctrl_driver.toml`, 20:01 UTC on the same tree, ended SIGNOFF PASS: DRC clean in both decks, LVS matched (4 devices and 4 ports), extraction with 9.2 fF of wiring, `ctrl_driver.area_um2` 35.2. The output edge of the extracted driver into the schematic of `rx_series`, from an input edge of 100 ps through 1 kohm, rose in 0.108, 0.536 and 0.067 ns and fell in 0.041, 0.054 and 0.038 ns at tt, ss_cold and ff_hot, against the project's bound of 2 ns. `signoff/switch_core.toml` ended SIGNOFF PASS in the same minute, with the figures of the run below.
+
+### Record benches through the macro
+
+Once the top instantiated `switch_macro`, the record benches `switching` and `pa_driving` were run once at tt (`signoff sim records/switching.toml switching --corner tt` and `signoff sim records/pa_driving.toml pa_driving --corner tt`, 21:11 UTC on the tree of commit e9c9e7a, the core and drivers extracted and the macro's pin straps in series). Not a sign-off, and the other corners were not run. `switching` gave peaks of 2.35 mV at `tx`, 8.50 mV at `ant` and 2.56 mV at `rx` on the turn to receive and 0.93, 8.83 and 8.76 mV on the turn to transmit. `pa_driving` gave 1.295 V peak at `tx` in transmit, 0.369 V at `tx` in receive, 18.9 mV at `ant` and 17.2 mV at `rx` in receive and 14.0 mV at `rx` in isolate.
 
 ## Crossings of the ranges on the extracted core, 2026-12-23
 
