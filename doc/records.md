@@ -4,6 +4,8 @@ The figures of the first sections come from the drawn core, extracted by Magic w
 
 ## Full sign-off run with the drawn drivers, 2026-12-23
 
+The commits named in the runs of the drawn drivers, the macro and the drawn body fault (8d2c243, fe5f1a1, e9c9e7a, 0affc98) belong to a history that never reached the project's main line. Their sources were committed again unchanged as commits 2c0ac41 to 7c84f26, and the CI run of 7c84f26 below is the one of that tree.
+
 `signoff run signoff/gleam_antenna.toml` on 8 cores, started 20:01 UTC on the tree of commit fe5f1a1 with the drivers simulated from Magic's extraction of `layout/ctrl_driver.tcl` and the core from its merged extraction, took about 1500 s: `spec` 725 s and `faults` 775 s, part of the second while `make test` ran beside it. Its verdict was SIGNOFF OPEN, with one item open, the listed miss `tx_shunt_body_to_vss`. Every row passed (26 of 26 items). The README's results table, the datasheet's tables and the plots of loss, return loss and turnaround are written from this run (`make readme datasheet`, `scripts/datasheet_plots.py`). The plot of compression keeps the runs that its title names.
 
 Against the run of 14:56 UTC, with the drivers' schematics and their 10 fF wire load, the rows at tt moved by no more than their step. `tx_il` read 0.502081 against 0.50207 dB, `isolation` 44.0639 against 44.064 dB, `rx_il` 0.739713 against 0.73973 dB, `function` 0 errors and 0 ns of overlap with a dwell of 62.641 against 62.63 ns, and `turnaround_to_tx` 166.9 against 166.5 ns, one RF cycle of the envelope. The worst figure of every row is in the README's table.
