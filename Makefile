@@ -14,7 +14,7 @@ BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share
 
 .DELETE_ON_ERROR:
 .PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions harmonics \
-	switching plots readme datasheet touchstone model-sweep clean-seq flow
+	switching plots readme datasheet touchstone model-sweep compression-sweep clean-seq flow
 
 all: seq
 
@@ -93,6 +93,15 @@ MODEL_CORNERS = tt,ss_hot,ss_cold,ff_hot
 model-sweep: venv layout core-netlist
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4 --out $(MODEL_RUNS)
 	$(PYTHON) scripts/model_sweep.py --runs $(MODEL_RUNS)/spec --corners $(MODEL_CORNERS) -o build/model
+
+# the transistors' transmit compression from 12 to 26 dBm and their input P1dB at each corner,
+# three corners at a time, into build/compression_sweep
+SWEEP_RUNS = build/signoff/compression_sweep
+SWEEP_CORNERS = tt,ss_hot,ss_cold,ff_hot
+
+compression-sweep: venv layout core-netlist
+	signoff sim records/compression_sweep.toml compression_sweep --corner $(SWEEP_CORNERS) -j 3 --out $(SWEEP_RUNS)
+	$(PYTHON) scripts/compression_sweep.py --runs $(SWEEP_RUNS)/spec --corners $(SWEEP_CORNERS) -o build/compression_sweep
 
 # the datasheet's tables and plots, from the run folders of the last whole signoff run; the model
 # bench may come from a run of its own (DATASHEET_MODEL_RUNS with DATASHEET_MODEL_LABEL), and the

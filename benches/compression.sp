@@ -46,14 +46,16 @@ let period = 1/2.45e9
 save src ant tx rx xcore.xtxsh.n2 xcore.xtxsh.n1 xcore.xtxsh.g3 xcore.xtxsh.g2 xcore.xtxsh.g1
 + xcore.xtxsh.b3 xcore.xtxsh.b2 xcore.xtxsh.b1 xcore.xrxser.n2 xcore.xrxser.n1
 + xcore.xrxser.g3 xcore.xrxser.g2 xcore.xrxser.g1 xcore.xrxser.b3 xcore.xrxser.b2 xcore.xrxser.b1
-+ xcore.xtxser.b1 tx_core ant_core vss_core rx_core
++ xcore.xtxser.g1 xcore.xtxser.b1 xcore.xrxsh.g1 xcore.xrxsh.b1 tx_core ant_core vss_core rx_core
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 
 * small signal; 0.1 ps steps (4000 a cycle): with 4 ps, trapezoidal steps pumped the floating
-* bodies up to 0.4 V above their settled level and the body figures moved by up to 0.15 V with the step
-tran 2p 40n 0 0.1p
+* bodies up to 0.4 V above their settled level and the body figures moved by up to 0.15 V with the step.
+* 8.5 ns holds the 20 cycles that are measured, since nothing needs settling at -10 dBm; the gain
+* reads within 0.00002 dB of a 40 ns run at tt and ff_hot (doc/records.md)
+tran 2p 8.5n 0 0.1p
 let out = v(ant)
 wrdata small.dat src out
 
@@ -86,9 +88,17 @@ let rxser1_d = v(xcore.xrxser.n1)
 let rxser1_g = v(xcore.xrxser.g1)
 let rxser1_s = v(rx_core)
 let rxser1_b = v(xcore.xrxser.b1)
+let txser_d = v(tx_core)
+let txser_g = v(xcore.xtxser.g1)
+let txser_s = v(ant_core)
+let txser_b = v(xcore.xtxser.b1)
+let rxsh_d = v(rx_core)
+let rxsh_g = v(xcore.xrxsh.g1)
+let rxsh_s = v(vss_core)
+let rxsh_b = v(xcore.xrxsh.b1)
 wrdata large.dat src out txsh3_d txsh3_g txsh3_s txsh3_b txsh2_d txsh2_g txsh2_s txsh2_b
 + txsh1_d txsh1_g txsh1_s txsh1_b rxser3_d rxser3_g rxser3_s rxser3_b rxser2_d rxser2_g rxser2_s rxser2_b
-+ rxser1_d rxser1_g rxser1_s rxser1_b
++ rxser1_d rxser1_g rxser1_s rxser1_b txser_d txser_g txser_s txser_b rxsh_d rxsh_g rxsh_s rxsh_b
 
 * on tx_series body against the mean of its drain and source
 let body_error = v(xcore.xtxser.b1) - (v(tx_core) + v(ant_core))/2

@@ -7,8 +7,10 @@ import numpy as np
 from measure import MeasureError, main, run_folder, waveform
 
 TERMINAL = re.compile(r"^(?P<stack>.*\D)(?P<index>[1-9]\d*)_(?P<terminal>[dgsb])$")
+DEVICE = re.compile(r"^[a-z]\w*$")
 SOURCE_OHM = 50
 DRIVE_TOLERANCE = 0.01
+STRESS = ("vgs", "vgd", "vds")
 
 
 def last_cycles(path, time, freq, cycles):
@@ -100,7 +102,29 @@ def stack_figures(path, record, stack, count, window):
     return figures
 
 
-def measure(small_path, large_path, freq, cycles, small_dbm, large_dbm):
+def device_stress(path, record, devices, window):
+    if len(set(devices)) != len(devices):
+        raise MeasureError(f"a device is named twice in {', '.join(devices)}")
+
+    figures = {}
+    for device in devices:
+        if not DEVICE.match(device):
+            raise MeasureError(f"{device!r} is not a device name")
+        missing = [f"{device}_{terminal}" for terminal in "dgsb" if f"{device}_{terminal}" not in record]
+        if missing:
+            raise MeasureError(f"{path} has no column {', '.join(missing)}")
+        drain, gate, source = (record[f"{device}_{terminal}"][window] for terminal in "dgs")
+        peaks = {"vgs": np.abs(gate - source).max(),
+                 "vgd": np.abs(gate - drain).max(),
+                 "vds": np.abs(drain - source).max()}
+        for kind in STRESS:
+            figures[f"stress_{device}_{kind}_v"] = peaks[kind]
+    for kind in STRESS:
+        figures[f"stress_worst_{kind}_v"] = max(figures[f"stress_{device}_{kind}_v"] for device in devices)
+    return figures
+
+
+def measure(small_path, large_path, freq, cycles, small_dbm, large_dbm, devices=()):
     if cycles < 1:
         raise MeasureError(f"cycles must be at least 1, not {cycles}")
     small = waveform.read(small_path, ("src", "out"))
@@ -121,7 +145,18 @@ def measure(small_path, large_path, freq, cycles, small_dbm, large_dbm):
     window = (large["time"] >= start) & (large["time"] <= stop)
     for stack, count in find_stacks(large_path, large).items():
         figures.update(stack_figures(large_path, large, stack, count, window))
+
+    # terminal voltages of every named device over the same window
+    if devices:
+        figures.update(device_stress(large_path, large, devices, window))
     return figures
+
+
+def device_list(value):
+    devices = [name.strip() for name in value.split(",")]
+    if not all(devices):
+        raise MeasureError(f"--devices {value!r} holds an empty name")
+    return devices
 
 
 def parse(parser):
@@ -131,13 +166,15 @@ def parse(parser):
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--small-dbm", type=float, required=True)
     parser.add_argument("--large-dbm", type=float, required=True)
+    parser.add_argument("--devices", default="", help="devices whose terminal voltages are printed, with commas")
     return parser
 
 
 def run(args):
     folder = run_folder(args.dir)
+    devices = device_list(args.devices) if args.devices else ()
     return measure(os.path.join(folder, args.small), os.path.join(folder, args.large),
-                   args.freq, args.cycles, args.small_dbm, args.large_dbm)
+                   args.freq, args.cycles, args.small_dbm, args.large_dbm, devices)
 
 
 if __name__ == "__main__":
