@@ -61,6 +61,12 @@ def sine_record(drive, clip=1.0, stacks=False, offsets=None):
             record[f"{stack}{index}_b"] = bottom + body * (drain - bottom) - 0.05
             bottom = drain
     record["txsh2_g"][early] += 5.0
+
+    # the on tx_series gate a supply above the mean of its channel ends, and an rx_shunt channel
+    # with an offset, so that its drain peaks higher on one side
+    record.update(txser_d=top, txser_s=0.9 * top, txser_g=1.8 + 0.95 * top, txser_b=0.95 * top,
+                  rxsh_d=0.3 * top + 0.2, rxsh_g=np.zeros_like(top), rxsh_s=np.zeros_like(top),
+                  rxsh_b=np.zeros_like(top))
     return record
 
 
@@ -76,8 +82,8 @@ def window_peaks(time):
     return top.max(), -top.min()
 
 
-def measure(small_path, large_path, cycles=CYCLES):
-    return compression.measure(small_path, large_path, FREQ, cycles, SMALL_DBM, LARGE_DBM)
+def measure(small_path, large_path, cycles=CYCLES, devices=()):
+    return compression.measure(small_path, large_path, FREQ, cycles, SMALL_DBM, LARGE_DBM, devices)
 
 
 # gain and compression
@@ -193,6 +199,70 @@ def test_gap_in_stack_fails(tmp_path):
         measure(*write_pair(tmp_path, large=large))
 
 
+# terminal voltages of single devices
+
+DEVICES = ("txser", "txsh1", "txsh2", "txsh3", "rxser1", "rxser2", "rxser3", "rxsh")
+
+
+def test_device_stress(tmp_path):
+    small_path, large_path = write_pair(tmp_path)
+    result = measure(small_path, large_path, devices=DEVICES)
+    positive, negative = window_peaks(waveform.read(large_path)["time"])
+    peak = max(positive, negative)
+
+    # off stack devices: the gate at 0.7 of the way from source to drain
+    for stack, devices in SHARES.items():
+        for index, (share, _) in enumerate(devices, start=1):
+            device = f"{stack}{index}"
+            assert result[f"stress_{device}_vgs_v"] == pytest.approx(0.7 * share * peak, rel=1e-6)
+            assert result[f"stress_{device}_vgd_v"] == pytest.approx(0.3 * share * peak, rel=1e-6)
+            assert result[f"stress_{device}_vds_v"] == pytest.approx(share * peak, rel=1e-6)
+
+    assert result["stress_txser_vgs_v"] == pytest.approx(1.8 + 0.05 * positive, rel=1e-6)
+    assert result["stress_txser_vgd_v"] == pytest.approx(1.8 + 0.05 * negative, rel=1e-6)
+    assert result["stress_txser_vds_v"] == pytest.approx(0.1 * peak, rel=1e-6)
+    assert result["stress_rxsh_vgs_v"] == 0
+    assert result["stress_rxsh_vgd_v"] == pytest.approx(0.3 * positive + 0.2, rel=1e-6)
+    assert result["stress_rxsh_vds_v"] == pytest.approx(0.3 * positive + 0.2, rel=1e-6)
+
+    assert result["stress_worst_vgs_v"] == pytest.approx(1.8 + 0.05 * positive, rel=1e-6)
+    assert result["stress_worst_vgd_v"] == pytest.approx(1.8 + 0.05 * negative, rel=1e-6)
+    assert result["stress_worst_vds_v"] == pytest.approx(0.3 * positive + 0.2, rel=1e-6)
+
+
+def test_worst_device_in_either_order(tmp_path):
+    small_path, large_path = write_pair(tmp_path)
+    forward = measure(small_path, large_path, devices=("txsh1", "txsh3"))
+    backward = measure(small_path, large_path, devices=("txsh3", "txsh1"))
+    for result in (forward, backward):
+        assert result["stress_worst_vds_v"] == pytest.approx(result["stress_txsh3_vds_v"], rel=1e-9)
+        assert result["stress_worst_vds_v"] > 1.5 * result["stress_txsh1_vds_v"]
+
+
+def test_stress_only_for_named_devices(tmp_path):
+    result = measure(*write_pair(tmp_path))
+    assert not [name for name in result if name.startswith("stress_")]
+    result = measure(*write_pair(tmp_path), devices=("rxsh",))
+    assert sorted(name for name in result if name.startswith("stress_")) == [
+        "stress_rxsh_vds_v", "stress_rxsh_vgd_v", "stress_rxsh_vgs_v",
+        "stress_worst_vds_v", "stress_worst_vgd_v", "stress_worst_vgs_v"]
+
+
+@pytest.mark.parametrize("column", ["txser_g", "rxsh_b", "rxser2_d"])
+def test_missing_device_terminal_fails(tmp_path, column):
+    large = sine_record(LARGE_AMP, clip=0.5, stacks=True)
+    del large[column]
+    with pytest.raises(MeasureError, match=column):
+        measure(*write_pair(tmp_path, large=large), devices=DEVICES)
+
+
+@pytest.mark.parametrize("devices, message", [(("txser", "txser"), "named twice"),
+                                              (("tx-ser",), "not a device name")])
+def test_bad_device_list_fails(tmp_path, devices, message):
+    with pytest.raises(MeasureError, match=message):
+        measure(*write_pair(tmp_path), devices=devices)
+
+
 # inputs that must fail
 
 def test_short_record_fails(tmp_path):
@@ -242,8 +312,17 @@ def test_cli(tmp_path):
     assert "rxser3_vbd_peak" in names and names[-1] == "txsh_worst_body_forward_v"
 
 
+def test_cli_devices(tmp_path):
+    write_pair(tmp_path)
+    result = run_cli(tmp_path, *DRIVES, "--devices", ",".join(DEVICES))
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert "stress_txsh3_vds_v" in names and "stress_rxsh_vgs_v" in names
+    assert names[-3:] == ["stress_worst_vgs_v", "stress_worst_vgd_v", "stress_worst_vds_v"]
+
+
 @pytest.mark.parametrize("fault", ["missing file", "garbled line", "missing column",
-                                   "no drive given", "drives swapped"])
+                                   "no drive given", "drives swapped", "empty device"])
 def test_cli_fails(tmp_path, fault):
     small = sine_record(SMALL_AMP)
     if fault == "missing column":
@@ -255,7 +334,8 @@ def test_cli_fails(tmp_path, fault):
         path = tmp_path / "small.dat"
         path.write_text(path.read_text().replace("e-", "e--", 1))
     drives = {"no drive given": (),
-              "drives swapped": ("--small-dbm", "12", "--large-dbm", "-10")}
+              "drives swapped": ("--small-dbm", "12", "--large-dbm", "-10"),
+              "empty device": (*DRIVES, "--devices", "txser,,rxsh")}
     result = run_cli(tmp_path, *drives.get(fault, DRIVES))
     assert result.returncode != 0
     assert result.stdout == ""
