@@ -149,6 +149,41 @@ Each mode change puts a short peak on the RF ports where an arm's gate turns ove
 | receive to transmit, `ant` | 6.89 | 8.82 | 10.63 |
 | receive to transmit, `rx` | 6.83 | 8.78 | 10.56 |
 
+### Input P1dB
+
+The transistors' transmit compression was swept from 12 to 26 dBm available at `tx` in `make compression-sweep` of 2026-12-23 23:16 UTC, on the extracted core (`doc/records.md`). Compression is taken against the gain at -10 dBm, and the input P1dB is interpolated between the two drives on either side of 1 dB.
+
+| corner | compression at 20 dBm (dB) | compression at 24 dBm (dB) | input P1dB (dBm) |
+|---|---|---|---|
+| tt | 0.107 | 0.834 | 24.48 |
+| ss_hot | 0.106 | 0.805 | 24.53 |
+| ss_cold | 0.064 | 0.823 | 24.48 |
+| ff_hot | 0.188 | 0.993 | 24.02 |
+
+### Device stress
+
+Every switch device is a `sky130_fd_pr__nfet_01v8`, whose nominal operating voltage is 1.8 V. The kit's documentation gives its SPICE models as valid for Vds and Vgs from 0 to 1.95 V and for Vbs from +0.3 to -1.95 V (SkyWater SKY130 PDK documentation, Device Details, section "1.8V NMOS FET"). The table gives the largest |Vgs|, |Vgd| and |Vds| of each device over the last 20 cycles with 12 dBm available at `tx` in transmit. The figures come from the extracted core in `signoff sim signoff/gleam_antenna.toml compression` of 2026-12-23 23:31 UTC (`doc/records.md`), and the bench prints them at every corner as `stress_txser_vgs_v` and so on. The devices of each stack are numbered from its low end.
+
+| device, \|Vgs\| / \|Vgd\| / \|Vds\| (V) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `tx_series`, on | 1.832 / 1.870 / 0.097 | 1.671 / 1.707 / 0.136 | 1.652 / 1.689 / 0.098 | 2.021 / 2.061 / 0.117 |
+| `tx_shunt` 3, at `tx` | 0.175 / 0.261 / 0.435 | 0.180 / 0.257 / 0.437 | 0.170 / 0.256 / 0.422 | 0.191 / 0.271 / 0.460 |
+| `tx_shunt` 2 | 0.193 / 0.231 / 0.422 | 0.202 / 0.234 / 0.429 | 0.193 / 0.233 / 0.422 | 0.203 / 0.238 / 0.423 |
+| `tx_shunt` 1, at `vss` | 0.227 / 0.220 / 0.447 | 0.237 / 0.232 / 0.468 | 0.230 / 0.226 / 0.453 | 0.227 / 0.225 / 0.451 |
+| `rx_series` 3, at `ant` | 0.171 / 0.243 / 0.413 | 0.171 / 0.232 / 0.403 | 0.166 / 0.238 / 0.401 | 0.181 / 0.248 / 0.428 |
+| `rx_series` 2 | 0.180 / 0.211 / 0.388 | 0.183 / 0.211 / 0.383 | 0.180 / 0.213 / 0.389 | 0.185 / 0.216 / 0.385 |
+| `rx_series` 1, at `rx` | 0.205 / 0.200 / 0.406 | 0.207 / 0.205 / 0.412 | 0.207 / 0.203 / 0.410 | 0.203 / 0.202 / 0.404 |
+| `rx_shunt`, on | 1.803 / 1.803 / 0.006 | 1.624 / 1.624 / 0.008 | 1.623 / 1.623 / 0.006 | 1.983 / 1.983 / 0.006 |
+
+The off stacks hold every one of their devices to 0.47 V or less. The two devices that are on have their gates driven to `vdd` through their gate resistors, which let the gate follow the channel, so the gate stays about `vdd` above the channel as it swings. These figures pass 1.8 V at 12 dBm:
+
+- `tx_series` at tt, with |Vgs| of 1.832 V and |Vgd| of 1.870 V.
+- `tx_series` at ff_hot, with |Vgs| of 2.021 V and |Vgd| of 2.061 V, which also pass 1.95 V.
+- `rx_shunt` at tt, with |Vgs| and |Vgd| of 1.803 V.
+- `rx_shunt` at ff_hot, with |Vgs| and |Vgd| of 1.983 V, which also pass 1.95 V. Its gate is at the 1.98 V supply of that corner.
+
+At ss_hot and ss_cold no figure reaches 1.8 V. At 20 dBm (`make compression-sweep` of 2026-12-23 23:16 UTC, extracted core) the stress rises. The |Vgd| of `tx_series` is 1.970 V at tt, 1.838 V at ss_hot, 1.792 V at ss_cold and 2.172 V at ff_hot, and its |Vgs| is 2.083 V at ff_hot. `rx_shunt` reaches 1.808 V at tt and 1.989 V at ff_hot, and the largest |Vds| of an off device is 1.250 V (`tx_shunt` 3 at ff_hot). At 20 dBm every corner but ss_cold therefore has a figure above 1.8 V, and tt and ff_hot have figures above 1.95 V.
+
 ## Real-number model
 
 `model/gleam_antenna.sv` is a real-number model of the switch for the chip's SystemVerilog simulations. Module `gleam_antenna` has the pins of the IP, contains the sequencer of `rtl/seq.sv`, and models the four arms, their drivers and the straps in `gleam_antenna_core` at one frequency (2.45 GHz). It compiles with Icarus Verilog (`iverilog -g2012`) together with `rtl/seq.sv`.

@@ -109,6 +109,67 @@ The recorded CI run of the first cut carried about 7000 CPU-seconds, with `idle`
 
 `turnaround` now places the mode edge three clocks after the first mode is made, ends 352.75 ns after the edge as before, and steps at 30 ps (13.6 points a cycle), which cuts its points by 40%. Against 20 ps steps over the full length, the settling times moved by one RF cycle at most and the final gains read 0.004 to 0.007 dB lower, at tt and ss_hot on the schematic and on the extracted core.
 
+## Transistor compression sweep on the extracted core, 2026-12-23
+
+`make compression-sweep`, started 23:16:07 UTC on 2026-12-23 with the sources of commit ef00274, ended with exit status 0 at 23:44:44 UTC, after 28 min 37 s (55 CPU-minutes). It ran `signoff sim records/compression_sweep.toml compression_sweep --corner tt,ss_hot,ss_cold,ff_hot -j 3 --out build/signoff/compression_sweep`, three corners at a time, and then `scripts/compression_sweep.py`, which wrote one file a corner and `summary.md` into `build/compression_sweep`. The figures come from the extracted core (drawn), with the extracted drivers and the core's straps at its ports. The deck, `benches/compression_sweep.sp`, is the circuit of `compression`. It runs 8.5 ns at -10 dBm available and then 40 ns at each drive, at the 0.1 ps steps of `compression`, and `measure.compression` reads the gain over the last 20 cycles of each run. Every corner ran to its end, and no run failed. A corner took 14 to 15 minutes from deck written to figures read, about 100 s a drive.
+
+Compression is taken against the gain at -10 dBm, and the input P1dB is interpolated linearly between the two drives on either side of 1 dB.
+
+| corner | gain at -10 dBm (dB) | 12 dBm | 16 dBm | 20 dBm | 22 dBm | 23 dBm | 24 dBm | 25 dBm | 26 dBm | input P1dB (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.5028 | 0.011 | 0.019 | 0.107 | 0.348 | 0.556 | 0.834 | 1.179 | 1.583 | 24.48 |
+| ss_hot | -0.6377 | 0.018 | 0.033 | 0.106 | 0.310 | 0.518 | 0.805 | 1.171 | 1.582 | 24.53 |
+| ss_cold | -0.5072 | 0.012 | 0.022 | 0.064 | 0.295 | 0.523 | 0.823 | 1.189 | 1.611 | 24.48 |
+| ff_hot | -0.5664 | 0.013 | 0.030 | 0.188 | 0.478 | 0.706 | 0.993 | 1.346 | 1.750 | 24.02 |
+
+Every corner reaches 1 dB between 24 and 25 dBm. The 12 dBm point equals the `compression` row of the run below to the six printed digits at every corner (0.0106006, 0.0179744, 0.0123207 and 0.0132375 dB).
+
+At 20 dBm the same run wrote the terminal voltages of every switch device. The largest |Vgs|, |Vgd| and |Vds| over the last 20 cycles, in V, are:
+
+| device | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `tx_series`, on | 1.883 / 1.970 / 0.272 | 1.761 / 1.838 / 0.396 | 1.711 / 1.792 / 0.287 | 2.083 / 2.172 / 0.323 |
+| `tx_shunt` 3, at `tx` | 0.504 / 0.691 / 1.194 | 0.484 / 0.683 / 1.165 | 0.478 / 0.657 / 1.133 | 0.523 / 0.729 / 1.250 |
+| `tx_shunt` 2 | 0.542 / 0.576 / 1.056 | 0.536 / 0.573 / 1.091 | 0.538 / 0.572 / 1.083 | 0.537 / 0.577 / 1.025 |
+| `tx_shunt` 1, at `vss` | 0.610 / 0.570 / 1.180 | 0.632 / 0.575 / 1.206 | 0.624 / 0.579 / 1.203 | 0.602 / 0.562 / 1.163 |
+| `rx_series` 3, at `ant` | 0.489 / 0.631 / 1.118 | 0.465 / 0.596 / 1.060 | 0.481 / 0.601 / 1.080 | 0.487 / 0.648 / 1.133 |
+| `rx_series` 2 | 0.515 / 0.544 / 0.966 | 0.493 / 0.529 / 0.952 | 0.523 / 0.552 / 0.985 | 0.497 / 0.530 / 0.932 |
+| `rx_series` 1, at `rx` | 0.551 / 0.535 / 1.085 | 0.548 / 0.523 / 1.070 | 0.563 / 0.552 / 1.114 | 0.531 / 0.512 / 1.043 |
+| `rx_shunt`, on | 1.808 / 1.808 / 0.014 | 1.631 / 1.631 / 0.021 | 1.627 / 1.628 / 0.015 | 1.989 / 1.989 / 0.016 |
+
+## Device stress at 12 dBm on the extracted core, 2026-12-23
+
+`signoff sim signoff/gleam_antenna.toml compression --corner tt,ss_hot,ss_cold,ff_hot -j 2`, started 23:31:11 UTC on 2026-12-23 with the sources of commit ef00274, on the extracted core (drawn). It ran two at a time, because the last corner of the sweep above held the third core. The command also runs the row `compression_mismatch` and started its ten samples at every corner named. It was stopped at 23:48:24 UTC, after the four corner runs and the ten samples at tt had ended and while two samples at ss_hot were running, so it printed no table. The four corner runs took 130 to 161 s each from deck written to log closed.
+
+`compression` reads the terminals of every switch device over the last 20 cycles of its 12 dBm run. The figures below are the largest |Vgs|, |Vgd| and |Vds| in V (`stress_txser_vgs_v` and so on). The devices of each stack are numbered from its low end.
+
+| device | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `tx_series`, on | 1.832 / 1.870 / 0.097 | 1.671 / 1.707 / 0.136 | 1.652 / 1.689 / 0.098 | 2.021 / 2.061 / 0.117 |
+| `tx_shunt` 3, at `tx` | 0.175 / 0.261 / 0.435 | 0.180 / 0.257 / 0.437 | 0.170 / 0.256 / 0.422 | 0.191 / 0.271 / 0.460 |
+| `tx_shunt` 2 | 0.193 / 0.231 / 0.422 | 0.202 / 0.234 / 0.429 | 0.193 / 0.233 / 0.422 | 0.203 / 0.238 / 0.423 |
+| `tx_shunt` 1, at `vss` | 0.227 / 0.220 / 0.447 | 0.237 / 0.232 / 0.468 | 0.230 / 0.226 / 0.453 | 0.227 / 0.225 / 0.451 |
+| `rx_series` 3, at `ant` | 0.171 / 0.243 / 0.413 | 0.171 / 0.232 / 0.403 | 0.166 / 0.238 / 0.401 | 0.181 / 0.248 / 0.428 |
+| `rx_series` 2 | 0.180 / 0.211 / 0.388 | 0.183 / 0.211 / 0.383 | 0.180 / 0.213 / 0.389 | 0.185 / 0.216 / 0.385 |
+| `rx_series` 1, at `rx` | 0.205 / 0.200 / 0.406 | 0.207 / 0.205 / 0.412 | 0.207 / 0.203 / 0.410 | 0.203 / 0.202 / 0.404 |
+| `rx_shunt`, on | 1.803 / 1.803 / 0.006 | 1.624 / 1.624 / 0.008 | 1.623 / 1.623 / 0.006 | 1.983 / 1.983 / 0.006 |
+| largest (`stress_worst_*`) | 1.832 / 1.870 / 0.447 | 1.671 / 1.707 / 0.468 | 1.652 / 1.689 / 0.453 | 2.021 / 2.061 / 0.460 |
+
+The body and share figures of the four runs equal those of the run of 20:01 UTC to their printed digits (`body_follow_txsh` 0.2772 V at tt and 0.2894 V at ff_hot, for example). `compression` reads about 0.00002 dB lower than there (0.01060 against 0.01062 dB at tt), because the gain at -10 dBm now comes from the shorter run below. Over the ten samples at tt, `compression` read 0.01058 to 0.01063 dB, the |Vgd| of `tx_series` 1.8701 to 1.8702 V and the largest |Vds| 0.4472 to 0.4474 V.
+
+The new probes reach the gate and body of `tx_series` and `rx_shunt` under the layout fault `tx_shunt_body_resistor_to_vdd`, with no label added. A copy of the tree with that patch applied and `make layout core-netlist` run holds the nets `xtxser_g1`, `xtxser_b1`, `xrxsh_g1` and `xrxsh_b1` in its merged netlist, and `signoff sim signoff/gleam_antenna.toml compression --corner tt,ff_hot --samples 0 -j 2` in that copy, started 23:48:31 UTC, printed every stress figure. It also read `body_follow_txsh` at 0.730 V (tt) and 0.638 V (ff_hot), which miss the row as in the full runs above, so the fault is still caught.
+
+## Length of the small-signal run of compression, 2026-12-23
+
+The small-signal run of `compression` at -10 dBm lasted 40 ns, although only its last 20 cycles (8.16 ns) are read and nothing needs settling at that drive. Its deck alone (the `compression` deck up to the end of its small-signal run) was run with `signoff sim` at tt and ff_hot, two at a time, on the extracted core, once with 40 ns (started 23:12:17 UTC) and once with 8.5 ns (started 23:14:17 UTC), both at 0.1 ps steps.
+
+| corner | gain at -10 dBm, 40 ns (dB) | gain at -10 dBm, 8.5 ns (dB) | difference (dB) | run, 40 ns (s) | run, 8.5 ns (s) |
+|---|---|---|---|---|---|
+| tt | -0.502763 | -0.502777 | -0.000015 | 91 | 19 |
+| ff_hot | -0.566381 | -0.566362 | +0.000019 | 89 | 20 |
+
+Both hold the gain within 0.0005 dB of the 40 ns run. The 40 ns records, read as if they had ended early, gave the gain within 0.0002 dB of the 40 ns figure for every length from 40 ns down to 8.17 ns, the shortest that holds 20 cycles. `compression` and `benches/compression_sweep.sp` now run 8.5 ns, which keeps the window 0.8 of a cycle clear of the source's start for 0.33 ns more. Each `compression` run saves about 70 s, which is about 16 CPU-minutes over the 14 runs of the `spec` check, and the faulted runs of `compression` save as much each. The gain at -10 dBm printed by the runs above with 8.5 ns is -0.502777 dB at tt and -0.566362 dB at ff_hot.
+
 ## Switch model, its compression sweep and its fault
 
 ### Compression from the model and from the transistors
