@@ -18,9 +18,4 @@ xrdnw2 vdd dnw_txsh vss sky130_fd_pr__res_high_po_0p35 l=99.5
 xrdnw3 vdd dnw_rxser vss sky130_fd_pr__res_high_po_0p35 l=99.5
 xrdnw4 vdd dnw_rxsh vss sky130_fd_pr__res_high_po_0p35 l=99.5
 
-* well capacitors
-xcdnw1 tx dnw_txser sky130_fd_pr__cap_mim_m3_1 w=12 l=5.3
-xcdnw2 tx dnw_txsh sky130_fd_pr__cap_mim_m3_1 w=9 l=5.3
-xcdnw3 ant dnw_rxser sky130_fd_pr__cap_mim_m3_1 w=4.7 l=5.3
-
 .ends switch_core

@@ -149,11 +149,11 @@ proc device {name nf x y side} {
 # (dnwell.3); the columns sit 60 um apart, for a capacitor band beside each
 set arms {
     txser {net tx_series side -1 x 0.0 low 0.0 count 1 nf 40 ret above ctl ctl_txser lane 1.6
-           rg {23.2 2} rb {39.2 4} well_cap {12 5.3 -1}}
+           rg {23.2 2} rb {39.2 4}}
     txsh {net tx_shunt side -1 x 0.0 low -40.5 count 3 nf 60 ret below ctl ctl_txsh lane 1.0
-          rg {15.1 2} rb {25.9 2} rds {49.3 4} caps {7 4} well_cap {9 5.3 1}}
+          rg {15.1 2} rb {25.9 2} rds {49.3 4} caps {7 4}}
     rxser {net rx_series side 1 x 60.0 low -24.0 count 3 nf 80 ret above ctl ctl_rxser lane 1.6
-           rg {11.1 2} rb {19.1 2} rds {49.3 4} caps {7 4} well_cap {4.7 5.3 1}}
+           rg {11.1 2} rb {19.1 2} rds {49.3 4} caps {7 4}}
     rxsh {net rx_shunt side 1 x 60.0 low -40.5 count 1 nf 40 ret below ctl ctl_rxsh lane 1.0
           rg {23.2 2} rb {39.2 4}}
 }
@@ -316,31 +316,6 @@ dict for {key arm} $arms {
         }
     }
 
-    # well capacitor over the top device: its top plate rises or falls to the arm's rf bus, its
-    # bottom plate reaches the inner side of the well's ring, so that the well follows the arm
-    if {[info exists well_cap]} {
-        lassign $well_cap cap_w cap_l dir
-        set inner [expr {-$side}]
-        # 1.34 um from the lift buses that end at the device's edge (capm.11)
-        set edge_in [expr {$x + $inner * ($half - 1.2)}]
-        set centre_x [expr {$edge_in - $inner * $cap_w / 2.0}]
-        # the generator's bottom-plate contact faces the ring
-        place sky130_fd_pr__cap_mim_m3_1 x${key}_cw [expr {$centre_x + 0.725}] $high \
-            [expr {$inner > 0 ? 0 : 180}] w $cap_w l $cap_l
-        set rf_y [expr {$high + $dir * $pitch / 2.0}]
-        set near_y [expr {$high + $dir * ($cap_l / 2.0 + 1.55)}]
-        set far_y [expr {$rf_y + $dir * ($bus_half - 0.15)}]
-        rect metal4 [expr {$centre_x - 1.2}] $high [expr {$centre_x + 1.2}] [expr {$far_y + $dir * 0.1}]
-        cut via3 [expr {$centre_x - 1.2}] $near_y [expr {$centre_x + 1.2}] $far_y
-        set ring_side [expr {$x + $inner * $ring_x}]
-        set stack_x [expr {$ring_side + $inner * 0.5}]
-        rect metal3 $edge_in [expr {$high - 0.5}] [expr {$stack_x + $inner * 0.25}] [expr {$high + 0.5}]
-        cut via2 [expr {$stack_x - 0.2}] [expr {$high - 0.2}] [expr {$stack_x + 0.2}] [expr {$high + 0.2}]
-        cut via1 [expr {$stack_x - 0.15}] [expr {$high - 0.15}] [expr {$stack_x + 0.15}] [expr {$high + 0.15}]
-        rect metal1 [expr {$ring_side - $inner * 0.145}] [expr {$high - 0.17}] [expr {$stack_x + $inner * 0.2}] [expr {$high + 0.17}]
-        cut mcon [expr {$ring_side - 0.085}] [expr {$high - 0.085}] [expr {$ring_side + 0.085}] [expr {$high + 0.085}]
-    }
-
     # deep n-well return, picked up at the ring corner nearest it
     if {$ret eq "above"} {
         set dir 1
@@ -363,7 +338,7 @@ dict for {key arm} $arms {
     foreach name {net x low high left right nf via1_per_column via2_count} {
         dict set geometry $key $name [set $name]
     }
-    unset -nocomplain rds caps well_cap
+    unset -nocomplain rds caps
 }
 
 # supply and ground lines of the corridors
