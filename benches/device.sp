@@ -4,11 +4,19 @@ nfet_01v8 switch device and res_high_po_0p35: figures per um
 * at 2.45 GHz with the gate and body floating on their resistors
 
 .param width=100 fingers=20 freq=2.45e9
+
+* junctions as Magic extracts the kit's generator: fingers of 5 um, strips of 0.33 um between
+* gates and 0.31 um at the two ends; the perimeters include the gate edges, which the kit's
+* bsim4 takes out itself
+.param finger=5 inner=0.33 outer=0.31
+.param drain_area={fingers/2*finger*inner} drain_perim={fingers/2*2*(finger+inner)}
+.param source_area={((fingers/2-1)*inner+2*outer)*finger}
+.param source_perim={(fingers/2-1)*2*(finger+inner)+4*(finger+outer)}
 .param short=10 long=50
 
 * on device
 xon don gon 0 bon sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 rgon gon vgon 20k
 vgon vgon 0 {vdd}
 rbon bon 0 20k
@@ -16,26 +24,26 @@ vdon don 0 dc 0.01
 
 * off device
 xoff doff goff 0 boff sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 rgoff goff 0 20k
 rboff boff 0 20k
 vdoff doff 0 dc 0 ac 1
 
 * gate driven alone, on and off
 xgon 0 ggon 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 vggon ggon 0 dc {vdd} ac 1
 xgoff 0 ggoff 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 vggoff ggoff 0 dc 0 ac 1
 
 * body driven alone, gate on and off
 xbon 0 gbon 0 bbon sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 vgbon gbon 0 {vdd}
 vbbon bbon 0 dc 0 ac 1
 xboff 0 0 0 bboff sky130_fd_pr__nfet_01v8 w={width} l=0.15 nf={fingers}
-+ ad={fingers/2*5*0.29} as={(fingers/2+1)*5*0.29} pd={fingers*0.58} ps={(fingers/2+1)*0.58+10}
++ ad={drain_area} as={source_area} pd={drain_perim} ps={source_perim}
 vbboff bboff 0 dc 0 ac 1
 
 * resistor at two lengths, per um from the slope and heads from the intercept

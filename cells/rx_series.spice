@@ -4,11 +4,11 @@
 
 * 3 x 400 um in 80 fingers: 8 ohm at ss_hot, 0.7 dB of the rx budget
 xm3 a g3 n2 b3 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
-+ ad=58 as=59.45 pd=23.2 ps=33.78
++ ad=67.45 as=66 pd=436.98 ps=426.4
 xm2 n2 g2 n1 b2 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
-+ ad=58 as=59.45 pd=23.2 ps=33.78
++ ad=67.45 as=66 pd=436.98 ps=426.4
 xm1 n1 g1 b b1 sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80
-+ ad=58 as=59.45 pd=23.2 ps=33.78
++ ad=67.45 as=66 pd=436.98 ps=426.4
 
 * rg*w = 4.8 Mohm um, rb*w = 8 Mohm um
 xrg3 ctl g3 vss sky130_fd_pr__res_high_po_0p35 l=11.1

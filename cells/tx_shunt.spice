@@ -4,11 +4,11 @@
 
 * 3 x 300 um in 60 fingers: 10.7 ohm at ss_hot holds a still-driving 12 dBm pa to about 0.4 V at tx
 xm3 rf g3 n2 b3 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=44.95 pd=17.4 ps=27.98
++ ad=50.95 as=49.5 pd=330.38 ps=319.8
 xm2 n2 g2 n1 b2 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=44.95 pd=17.4 ps=27.98
++ ad=50.95 as=49.5 pd=330.38 ps=319.8
 xm1 n1 g1 vss b1 sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
-+ ad=43.5 as=44.95 pd=17.4 ps=27.98
++ ad=50.95 as=49.5 pd=330.38 ps=319.8
 
 * rg*w = 4.8 Mohm um, rb*w = 8 Mohm um
 xrg3 ctl g3 vss sky130_fd_pr__res_high_po_0p35 l=15.1
