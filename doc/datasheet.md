@@ -130,6 +130,8 @@ The switch has no feedback amplifier and no self-biased block. The arms are pass
 
 The second and third harmonics at `ant` in transmit, with 12 dBm available at `tx` from 50 ohm, come from the extracted core in `make harmonics` of 2026-12-23 12:42 UTC (`doc/records.md`). The simulation's own floor was shown to lie below -87 dBc. The third harmonic is set by a term of the kit's device model about zero drain-source voltage and does not rise as a third-order product, so it is a figure of the model rather than a forecast of the silicon.
 
+The second harmonic comes from the deep n-wells, whose capacitance to the substrate loads the floating bodies through their islands. It therefore depends on the substrate's resistance under the deep n-wells, which neither the extracted netlist nor the schematic holds, since both join each well's capacitance straight to ground. With 1 kohm in series with each well's capacitance, the second harmonic at 12 dBm and tt falls from -63.7 to -73.5 dBc (the 12 dBm deck of `signoff sim records/harmonics.toml harmonics` of 2026-12-23 23:11 UTC, extracted core, edited and run by hand at 23:49 UTC, `doc/records.md`). The figures below are those of a substrate joined straight to ground.
+
 | harmonic at `ant` (dBc) | minimum | typical (tt) | maximum |
 |---|---|---|---|
 | second, 12 dBm | -63.9 | -63.7 | -61.5 |

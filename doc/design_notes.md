@@ -4,14 +4,16 @@ The switch is series-shunt with resistive body floating. Every switch device is 
 
 ## Device figures
 
-The sizes start from one device of 100 um (20 fingers) at the switch's own bias, with its gate and body on 20 kohm and every terminal at 0 V DC. The figures below come from the schematic, as printed by the `device` bench in the runs of 2026-12-23, 07:07 UTC (`signoff sim signoff/gleam_antenna.toml device --corner CORNER`, signoff 1.6c, one corner at a time). Coff and the off conductance are read at the drain with the gate and body floating on their resistors. The gate and body capacitances are read at 2.45 GHz from the terminal driven alone, with the gate at `vdd` (on) or 0 V (off) and every other terminal held at 0 V. Every capacitance includes the 0.1 fF that the configuration puts on each node, about 0.001 fF/um of this device.
+The sizes start from one device of 100 um (20 fingers) at the switch's own bias, with its gate and body on 20 kohm and every terminal at 0 V DC. Its drain and source junctions are those that Magic extracts from the kit's generator: strips of 0.33 um between gates and of 0.31 um at the two ends, with perimeters that include the gate edges, because the kit's BSIM4 (perimeter mode 1) takes the gate edges out itself. The arm cells give every switch device the areas and perimeters of Magic's netlist in the same way, for example 213.2 and 223.78 um for the drain and source of a 200 um device of 40 fingers, and `tests/test_arm_junctions.py` holds them to the extraction. The figures below come from the schematic, as printed by the `device` bench in the run of 2026-12-23 23:53 UTC (`signoff sim signoff/gleam_antenna.toml device --corner tt,ss_hot,ss_cold,ff_hot -j 1`, signoff 1.6c). Coff and the off conductance are read at the drain with the gate and body floating on their resistors. The gate and body capacitances are read at 2.45 GHz from the terminal driven alone, with the gate at `vdd` (on) or 0 V (off) and every other terminal held at 0 V. Every capacitance includes the 0.1 fF that the configuration puts on each node, about 0.001 fF/um of this device.
 
 | corner | Ron·W (ohm·um) | Coff (fF/um) | off conductance (uS/um) | gate, on (fF/um) | gate, off (fF/um) | body, gate on (fF/um) | body, gate off (fF/um) |
 |---|---|---|---|---|---|---|---|
-| tt | 764 | 0.348 | 0.325 | 1.52 | 0.871 | 1.25 | 1.23 |
-| ss_hot | 1070 | 0.389 | 0.277 | 1.49 | 0.857 | 1.40 | 1.37 |
-| ss_cold | 761 | 0.362 | 0.327 | 1.50 | 0.859 | 1.35 | 1.34 |
-| ff_hot | 942 | 0.333 | 0.233 | 1.54 | 0.894 | 1.12 | 1.10 |
+| tt | 764 | 0.370 | 0.298 | 1.52 | 0.871 | 1.31 | 1.32 |
+| ss_hot | 1070 | 0.418 | 0.307 | 1.49 | 0.857 | 1.48 | 1.48 |
+| ss_cold | 761 | 0.387 | 0.331 | 1.50 | 0.859 | 1.42 | 1.44 |
+| ff_hot | 942 | 0.357 | 0.335 | 1.54 | 0.894 | 1.17 | 1.18 |
+
+Before the junctions were given this way, the bench gave perimeters without the gate edges (11.6 um for the drain, against 106.6 um with the gate edges), which the model read as a negative sidewall and clamped to zero. The same bench on that deck (23:50 UTC, same command) read the figures of the earlier runs of 07:07 UTC: Coff 6.0 to 6.9% lower (0.348 fF/um at tt), the body capacitance 4.5 to 7.5% lower, and the off conductance 0.325, 0.277, 0.327 and 0.233 uS/um. Ron and the gate capacitances did not move.
 
 The same runs measure `res_high_po_0p35` at 10 mV from two lengths, 10 and 50 um. The slope gives the resistance per um and the intercept the two heads together.
 
@@ -33,7 +35,7 @@ The same runs measure `res_high_po_0p35` at 10 mV from two lengths, 10 and 50 um
 
 The gate resistors scale as 4.8 Mohm·um over the device width. With the off gate capacitance this gives wRC of 40 or more at the low resistor corner, so the off gates follow the swing. With the on gate capacitance it gives a time constant below 10 ns at the high resistor corner, which the turnaround budget needs. The body resistors scale as 8 Mohm·um, twice the lower bound set by the body capacitance.
 
-Each stack carries kit MIM capacitors across its top device (7 x 7 um, about 100 fF) and its middle device (4 x 4 um, about 35 fF), and a 50 kohm `res_high_po` across every device. The resistors hold the inner nodes at 0 V DC under a 12 dBm drive. The deep n-well of each arm returns to `vdd` through 100 kohm, so the p-well junctions do not tie the bodies to AC ground.
+Each stack carries kit MIM capacitors across its top device (7 x 7 um, about 100 fF) and its middle device (4 x 4 um, about 35 fF), and a 50 kohm `res_high_po` across every device. The resistors hold the inner nodes at 0 V DC under a 12 dBm drive. The deep n-well of each arm returns to `vdd` through 100 kohm, which sets its DC level and nothing more. At 2.45 GHz each deep n-well couples to the substrate through 33 to 185 fF in Magic's extraction (2 to 0.35 kohm), so it sits close to the substrate, and every floating body is loaded through its island's p-well to deep n-well capacitance (21 to 39 fF). That load sets the second harmonic at `ant` (next section).
 
 The arm drivers are two inverters, the output stage 8 um of pfet and 4 um of nfet. The pull-up is about 400 ohm at tt and 550 ohm at ss_cold, read from the first 0.1 ns of the rising edge in `driver_edge` (`signoff run signoff/ctrl_driver.toml` of 2026-12-23 20:01 UTC, extracted driver), against the 4 kohm of a stack's gate resistors in parallel. The drawn driver (`layout/ctrl_driver.tcl`) is 4.0 x 8.8 um, with its nfets over a substrate tap under the `vss` rail and its pfets under an n-well tap and the `vdd` rail. The kit's generator alternates the gate contacts of fingers shorter than 0.26 um between their two ends, which would box in the source straps, so the script draws one gate contact of its own at each device at the generator's spacing.
 
@@ -111,6 +113,14 @@ The full run on the extracted core (08:00 UTC, `doc/records.md`) moved several f
 | `turnaround_to_rx` (ns) | 175.9 | 176.7 | the extracted wiring capacitance on the gate nets slows the gates by about 2 ns, and the mode edge moved from 0.1 ns to 1 ns after a clock edge (-0.8 to -1.2 ns) |
 
 The loss and isolation come from an AC analysis and carry no step error. The step error of the shares and body figures is about 0.015 V (`doc/failures.md`), and that of the settling times one RF cycle (0.41 ns). Idle current, function and compression moved by less than their step errors or by a few thousandths of a dB. With the kit's junctions added to the extracted core (`doc/records.md`), the loss rises by 0.009 to 0.026 dB, the isolation falls by 0.16 to 0.54 dB and the forward body bias of the off stacks rises by 0.05 to 0.07 V against the signed-off netlist, to 0.344 V at most.
+
+## Deep n-wells at 2.45 GHz
+
+Each well sits between its islands and the substrate. The islands of an off stack swing at about 1/6, 1/2 and 5/6 of the stack's swing, and the well, held toward the substrate by its own capacitance, settles near 0.2 of it by the extracted capacitances, so it pulls the upper bodies away from the mean of their drain and source. The on `tx_series` body is pulled the same way, away from its channel. Either offset makes the device's junctions and threshold asymmetric over the RF cycle, which gives even harmonics. On the extracted core at tt, taking the four wells' capacitance to the substrate out of the netlist lowers the second harmonic at 12 dBm from -63.7 to -87.9 dBc (hand-edited runs of the `harmonics` deck, `doc/records.md`). The schematic holds no well capacitance, and it reads -77.1 dBc.
+
+A well follows its arm if it is driven through a capacitor from the arm's RF node, the `tx_series` well from its channel and each stack's well to about half the stack's swing. The substrate current then comes from the RF port, and it shows as shunt capacitance at `tx` and `ant` (0.012 dB of transmit loss for 30 fF at `tx` at tt, in the same hand-edited runs), while the well that follows at `ant` also couples the antenna into `rx`. With kit MIM capacitors drawn over the top device of three arms (`doc/records.md`, Deep n-well attempts), the second harmonic fell by 6.7 to 8.5 dB at the four corners, and transmit loss rose by 0.051 to 0.057 dB and isolation fell by up to 1.04 dB. That is more than the 0.05 dB and 1 dB that such a change may cost, so the wells keep their plain return. Hand-edited runs of the extraction put every size and feed point that was tried on the same trade, about 0.05 dB of loss at ss_hot for each 6 dB of harmonic at ff_hot, and shrinking the wells' area by a fifth gains 0.8 dB.
+
+In silicon the well's capacitance reaches the substrate taps through the substrate's resistance, which neither the extraction nor the schematic holds. With 1 kohm in series with each well's capacitance the second harmonic at 12 dBm and tt falls by 9.8 dB (`doc/records.md`), so the simulated figure holds only for a substrate joined straight to ground.
 
 ## Switch model
 

@@ -107,3 +107,8 @@ The macro's RF and ground pins are metal3 extensions of the core's straps to its
 ## Record benches lost their control nets in the macro
 
 Once `cells/gleam_antenna.spice` instantiated `switch_macro`, the record benches `switching` and `pa_driving` stopped with an unknown subcircuit, and the `ctl_*` nets that `idle` and `switching` probe moved from `xtop` to `xtop.xmacro`. Every bench that instantiates the top now includes the macro's schematic and its straps, and probes `xtop.xmacro.ctl_*`.
+
+## Well capacitors cost more loss than the harmonic allows
+
+Kit MIM capacitors from `tx` to the `tx_series` and `tx_shunt` deep n-wells and from `ant` to the `rx_series` well (commit 6cb8a82) lowered the second harmonic at 12 dBm by 6.7 to 8.5 dB at the four corners, but raised the transmit loss by 0.051 dB at tt and 0.057 dB at ss_hot and took 1.04 dB from the isolation at tt, against 0.05 dB and 1 dB (`doc/records.md`). Cause: a well that follows its arm draws its substrate current from the RF port, so its capacitance to the substrate appears as shunt capacitance at `tx` and `ant`, and the `rx_series` well that follows `ant` couples the antenna into `rx` through its bottom island. The capacitors drawn over the devices also add their plates' coupling to the risers. What was learnt: hand-edited runs of the extraction put every size and feed point tried near 0.05 dB of loss at ss_hot for 6 dB of harmonic at ff_hot, so no capacitor drive passes both bars. The change was reverted (commit 3da7c81), and the harmonic stays a figure that the substrate's resistance under the wells, absent from both netlists, lowers in silicon.
+

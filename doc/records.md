@@ -249,7 +249,101 @@ Two parts of the model set the third harmonic, and neither is the solver:
 
 The record is therefore short of a third harmonic that can be read as the switch's. The figures in the table are those of the kit's models, set mostly by the first part and shifted by up to 2 dB by the second.
 
-On the present schematic (`signoff sim records/harmonics.toml harmonics --corner tt --schematic`, 12:56 UTC) the same deck read the second harmonic at -87.6 dBc at 0 dBm and -77.1 dBc at 12 dBm, and the third at -82.1 and -72.5 dBc. The extracted core's second harmonic at 12 dBm is 13 dB above the schematic's, which was not traced.
+On the present schematic (`signoff sim records/harmonics.toml harmonics --corner tt --schematic`, 12:56 UTC) the same deck read the second harmonic at -87.6 dBc at 0 dBm and -77.1 dBc at 12 dBm, and the third at -82.1 and -72.5 dBc. The extracted core's second harmonic at 12 dBm is 13 dB above the schematic's, because the extraction holds the deep n-wells' capacitance to the substrate and the schematic does not (Deep n-well attempts, below).
+
+## Deep n-well attempts
+
+Each deep n-well couples to the substrate through 33 to 185 fF in Magic's extraction (2 to 0.35 kohm at 2.45 GHz), so its 100 kohm return sets only its DC level and every floating body is loaded through its island (`doc/design_notes.md`). The attempts below try to make the wells follow their arms. A change is kept only if it lowers the second harmonic at 12 dBm by at least 6 dB at every corner, costs at most 0.05 dB of transmit and receive loss and 1 dB of isolation at tt and ss_hot, and keeps DRC and LVS clean. Every figure comes from the extracted core with its straps, on the tree named.
+
+### Present tree
+
+On the tree of commit f7a4a3c, on 2026-12-23:
+
+- `signoff sim records/harmonics.toml harmonics --corner tt,ss_hot,ss_cold,ff_hot -j 2`, 23:11 to 23:14 UTC;
+- `signoff sim signoff/gleam_antenna.toml tx_sparams rx_sparams --corner tt,ss_hot -j 2`, 23:16 UTC;
+- `signoff sim signoff/gleam_antenna.toml stack_share --corner tt`, 23:29 UTC.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `h2_dbc`, second harmonic at 12 dBm (dBc) | -63.67 | -61.54 | -63.94 | -62.50 |
+| `h2_low_dbc`, second harmonic at 0 dBm (dBc) | -78.66 | -76.86 | -79.32 | -77.25 |
+| `h3_dbc`, third harmonic at 12 dBm (dBc) | -72.97 | -69.36 | -71.73 | -71.07 |
+| `tx_il_db` | 0.50208 | 0.63673 | | |
+| `rx_il_db` | 0.73971 | 0.93825 | | |
+| `iso_ant_rx_db` | 44.064 | 41.157 | | |
+
+The shares at tt were 0.3426 in `tx_shunt` and 0.3429 in `rx_series`. The harmonics equal those of the run of 12:42 UTC above.
+
+### Estimate by hand
+
+The decks that signoff wrote for these runs were run again by hand between 23:13 and 23:57 UTC, with signoff's own start-up file, elements added to or taken out of the extracted `switch_core`, and read by `measure.harmonics` (the 12 dBm run alone) or `measure.sparams`. Ideal capacitors stand for the MIM capacitors except where a size is given in um. Not a sign-off.
+
+| change to the extracted core | `h2_dbc` tt | `h2_dbc` ss_hot | `h2_dbc` ff_hot | `tx_il_db` tt | `tx_il_db` ss_hot | `iso_ant_rx_db` tt |
+|---|---|---|---|---|---|---|
+| none | -63.67 | -61.54 | -62.50 | 0.50208 | 0.63673 | 44.064 |
+| the `tx_series` well's capacitance to `vss` taken out | -62.14 | | | | | |
+| the two stacks' wells' capacitance to `vss` taken out | -71.50 | | | | | |
+| all four wells' capacitance to `vss` taken out | -87.94 | | | | | |
+| 1 kohm in series with each of the four | -73.49 | | | | | |
+| the four scaled by 0.8 (a smaller well) | -64.48 | | | | | |
+| the four scaled by 0.5 | -66.52 | | | | | |
+| 30 fF from `tx` to `vss` | | | | 0.51435 | | 43.878 |
+| stack wells from `tx` and `ant` through 2 pF | -58.21 | | | | | |
+| `tx_series` well from `tx` 300 fF, stack wells from `tx` 150 fF and `ant` 185 fF | -82.65 | | | 0.58683 | 0.72379 | 42.159 |
+| the same through 1 pF, 150 fF and 185 fF | -87.27 | | | | | |
+| 150, 100 and 60 fF | -71.63 | -68.26 | | | 0.68698 | |
+| 200, 120 and 50 fF | -71.76 | -68.58 | -69.93 | 0.55279 | 0.68877 | 43.090 |
+| 200 fF from `tx`, stack wells from their upper inner node through 200 fF, top balancing capacitors 10 x 10 um | -70.73 | -68.37 | | | 0.68554 | |
+
+A well that follows fully (the stack wells at half their swing, the `tx_series` well at its channel) removes nearly all of the second harmonic, but its substrate current is shunt capacitance at `tx` and `ant`, and 30 fF there costs 0.012 dB. Every partial size lands near 0.05 dB of loss at ss_hot for 6 to 7 dB of harmonic. Feeding a stack's well from its upper inner node keeps the isolation but loads that node: through 400 fF with the present balancing capacitors the shares rose to 0.437 and 0.441 at tt, and through 200 fF with top balancing capacitors of 10 x 10 um they were 0.352 and 0.356, which leaves the same trade and does not fit the capacitor band. The stack wells' substrate capacitance and the `tx_series` well's partly cancel (taking the latter out alone raises the harmonic), so no well can be left out.
+
+### Attempt 1, well capacitors from the RF nodes
+
+Commit 6cb8a82 draws a kit MIM capacitor over the top device of three arms, its top plate on the arm's RF bus through via3 and its bottom plate taken down to the inner side of the well's ring: `tx` to the `tx_series` well (12 x 5.3 um, about 132 fF), `tx` to the `tx_shunt` well (9 x 5.3 um, about 100 fF) and `ant` to the `rx_series` well (4.7 x 5.3 um, about 53 fF), with the same three in `cells/switch_core.spice`. Each capacitor stands 1.2 um in from the device's inner edge, for the 1.34 um to the lift buses (capm.11). The extraction adds about 13 fF from the `tx_series` well to `tx` and 7 fF to `ant`, where the bottom plate lies over the risers.
+
+`signoff run signoff/switch_core.toml`, 23:38 UTC, ended SIGNOFF PASS (DRC clean, LVS matched, the core's own row met). The benches were run after `make core-netlist`: `signoff sim records/harmonics.toml harmonics --corner tt,ss_hot,ss_cold,ff_hot -j 2` at 23:39 UTC, `signoff sim signoff/gleam_antenna.toml tx_sparams rx_sparams --corner tt,ss_hot -j 2` at 23:42 UTC and `signoff sim signoff/gleam_antenna.toml stack_share --corner tt,ss_hot,ss_cold,ff_hot -j 2` at 23:43 UTC.
+
+| figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `h2_dbc` (dBc) | -72.21 | -69.29 | -71.58 | -69.23 |
+| change from the present tree (dB) | -8.54 | -7.75 | -7.64 | -6.73 |
+| `h2_low_dbc` (dBc) | -88.39 | -85.69 | -86.97 | -83.60 |
+| `h3_dbc` (dBc) | -73.47 | -69.97 | -72.07 | -71.79 |
+| `tx_il_db` | 0.55283 (+0.0508) | 0.69393 (+0.0572) | | |
+| `rx_il_db` | 0.75462 (+0.0149) | 0.95564 (+0.0174) | | |
+| `iso_ant_rx_db` | 43.027 (-1.037) | 40.219 (-0.938) | | |
+| `stack_share_txsh` | 0.3731 | 0.3803 | 0.3815 | 0.3635 |
+| `stack_share_rxser` | 0.3477 | 0.3550 | 0.3546 | 0.3415 |
+
+Not kept. The harmonic met its bar at every corner, but the transmit loss rose by more than 0.05 dB at tt and ss_hot and the isolation fell by more than 1 dB at tt. Commit 3da7c81 reverts it, and `make layout core-netlist` rebuilt the present core. Compression was not run, because the change was not kept.
+
+Hand-edited runs of this attempt's extraction (23:44 to 23:48 UTC) tried the nearby sizes. A `tx_series` capacitor of 16.8 x 5.3 um changed nothing that mattered (-68.89 dBc at ff_hot, 0.69488 dB at ss_hot), the same with smaller stack capacitors (8 and 4 um wide) gave 0.69052 dB at ss_hot with -67.89 dBc at ff_hot, and the `rx_series` well fed from its upper inner node through 14 x 5.3 um with a 9 x 9 um top balancing capacitor gave -69.32 dBc at ff_hot, 43.251 dB of isolation at tt and 0.69194 dB at ss_hot. No second or third attempt was drawn, because every size and feed point tried lies on the trade of the estimate, above 0.05 dB of loss at ss_hot wherever the harmonic falls by 6 dB at ff_hot.
+
+### Substrate resistance
+
+The extraction and the schematic join each well's capacitance straight to `vss`. In the hand-edited run of 23:49 UTC on the present tree at tt (the 12 dBm deck of the harmonics run of 23:11 UTC), 1 kohm in series with each of the four wells' capacitance to `vss` lowered the second harmonic at 12 dBm from -63.67 to -73.49 dBc, and the third from -72.97 to -73.36 dBc.
+
+## Junction perimeters of the schematic
+
+The arm cells and `benches/device.sp` now give each switch device's drain and source the areas and perimeters that Magic extracts from the kit's generator, with the gate edges in the perimeters (`doc/design_notes.md`). Before, the perimeters left the gate edges out, and the kit's BSIM4, which takes them out itself, clamped the sidewall to zero. Every run below is of 2026-12-23.
+
+`signoff run signoff/switch_core.toml`, 23:52 UTC, ended SIGNOFF PASS: LVS matched with the new values, and `core_tx_il`, which simulates the extraction, read 0.4855, 0.6182 and 0.5524 dB at tt, ss_hot and ff_hot as before. `signoff run signoff/switch_macro.toml`, 23:56 UTC, ended SIGNOFF PASS. No row of `signoff/gleam_antenna.toml` simulates the arms' schematics, because every bench there simulates the extracted core. `driver_edge` in `signoff/ctrl_driver.toml` loads the schematic of `rx_series`, and `signoff run signoff/ctrl_driver.toml`, 23:56 UTC, ended SIGNOFF PASS with the output rising in 0.109, 0.553 and 0.067 ns and falling in 0.041, 0.054 and 0.038 ns at tt, ss_cold and ff_hot, against 0.108, 0.536 and 0.067 ns and 0.041, 0.054 and 0.038 ns in the run of 20:01 UTC.
+
+The `device` bench (`signoff sim signoff/gleam_antenna.toml device --corner tt,ss_hot,ss_cold,ff_hot`) was run before the change at 23:50 UTC and after it at 23:53 UTC; `doc/design_notes.md` gives both. The schematic of the core was run at tt before the change (23:52 UTC) and after it (23:54 UTC) with `signoff sim signoff/gleam_antenna.toml tx_sparams rx_sparams compression --corner tt --schematic --samples 0 -j 2`. Not a sign-off: the rows are held on the extracted core.
+
+| figure, schematic at tt | perimeters without gate edges | as Magic extracts them |
+|---|---|---|
+| `tx_il` (dB) | 0.45380 | 0.45754 |
+| `rx_il` (dB) | 0.63184 | 0.63775 |
+| `isolation` (dB) | 48.813 | 48.329 |
+| `compression` (dB) | 0.01029 | 0.01033 |
+| worst share, `tx_shunt` | 0.4323 | 0.4276 |
+| worst share, `rx_series` | 0.4128 | 0.4088 |
+| `body_follow_txsh` (V) | 0.2805 | 0.2718 |
+| `body_follow_rxser` (V) | 0.2496 | 0.2426 |
+| `body_follow_txser`, high and low (V) | 0.0153, -0.0230 | 0.0142, -0.0209 |
+
+The sidewall adds about 7% to each device's off capacitance, which costs the schematic 0.004 to 0.006 dB of loss and 0.48 dB of isolation and moves the shares and body figures by less than 0.01. The schematic's shares stay above 0.40 because it has no well junctions or well capacitance, against which the balancing capacitors were sized (`doc/design_notes.md`).
 
 ## Switching transients on the RF ports, on the extracted core
 
