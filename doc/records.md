@@ -317,7 +317,7 @@ Commit 6cb8a82 draws a kit MIM capacitor over the top device of three arms, its 
 
 Not kept. The harmonic met its bar at every corner, but the transmit loss rose by more than 0.05 dB at tt and ss_hot and the isolation fell by more than 1 dB at tt. Commit 3da7c81 reverts it, and `make layout core-netlist` rebuilt the present core. Compression was not run, because the change was not kept.
 
-Hand-edited runs of this attempt's extraction (23:44 to 23:48 UTC) tried the nearby sizes. A `tx_series` capacitor of 16.8 x 5.3 um changed nothing that mattered (-68.89 dBc at ff_hot, 0.69488 dB at ss_hot), the same with smaller stack capacitors (8 and 4 um wide) gave 0.69052 dB at ss_hot with -67.89 dBc at ff_hot, and the `rx_series` well fed from its upper inner node through 14 x 5.3 um with a 9 x 9 um top balancing capacitor gave -69.32 dBc at ff_hot, 43.251 dB of isolation at tt and 0.69194 dB at ss_hot. No second or third attempt was drawn, because every size and feed point tried lies on the trade of the estimate, above 0.05 dB of loss at ss_hot wherever the harmonic falls by 6 dB at ff_hot.
+Hand-edited runs of this attempt's extraction (23:44 to 23:48 UTC) tried the nearby sizes, each against the present tree's figures above. A `tx_series` capacitor of 16.8 x 5.3 um changed nothing that mattered (-68.89 dBc at ff_hot, 0.69488 dB at ss_hot), the same with smaller stack capacitors (8 and 4 um wide) gave 0.69052 dB at ss_hot with -67.89 dBc at ff_hot, and the `rx_series` well fed from its upper inner node through 14 x 5.3 um with a 9 x 9 um top balancing capacitor gave -69.32 dBc at ff_hot, 43.251 dB of isolation at tt and 0.69194 dB at ss_hot. Two more runs, at 00:02 UTC on 2026-12-24, kept the 7 x 7 um top capacitor and added 5.3 x 5.3 um from `ant` to that node over the device: -69.17 dBc at ff_hot and 0.69147 dB at ss_hot, and with the `tx_shunt` well's capacitor cut to 7 um wide as well, -68.07 dBc and 0.68712 dB. No second or third attempt was drawn, because every size and feed point tried lies on the trade of the estimate, above 0.05 dB of loss at ss_hot wherever the harmonic falls by 6 dB at ff_hot.
 
 ### Substrate resistance
 
