@@ -291,9 +291,9 @@ The decks that signoff wrote for these runs were run again by hand between 23:13
 | stack wells from `tx` and `ant` through 2 pF | -58.21 | | | | | |
 | `tx_series` well from `tx` 300 fF, stack wells from `tx` 150 fF and `ant` 185 fF | -82.65 | | | 0.58683 | 0.72379 | 42.159 |
 | the same through 1 pF, 150 fF and 185 fF | -87.27 | | | | | |
-| 150, 100 and 60 fF | -71.63 | -68.26 | | | 0.68698 | |
-| 200, 120 and 50 fF | -71.76 | -68.58 | -69.93 | 0.55279 | 0.68877 | 43.090 |
-| 200 fF from `tx`, stack wells from their upper inner node through 200 fF, top balancing capacitors 10 x 10 um | -70.73 | -68.37 | | | 0.68554 | |
+| the same feeds through 150, 100 and 60 fF | -71.63 | -68.26 | | | 0.68698 | |
+| the same feeds through 200, 120 and 50 fF | -71.76 | -68.58 | -69.93 | 0.55279 | 0.68877 | 43.090 |
+| `tx_series` well from `tx` 200 fF, stack wells from their upper inner node 200 fF, top balancing capacitors 10 x 10 um | -70.73 | -68.37 | | | 0.68554 | |
 
 A well that follows fully (the stack wells at half their swing, the `tx_series` well at its channel) removes nearly all of the second harmonic, but its substrate current is shunt capacitance at `tx` and `ant`, and 30 fF there costs 0.012 dB. Every partial size lands near 0.05 dB of loss at ss_hot for 6 to 7 dB of harmonic. Feeding a stack's well from its upper inner node keeps the isolation but loads that node: through 400 fF with the present balancing capacitors the shares rose to 0.437 and 0.441 at tt, and through 200 fF with top balancing capacitors of 10 x 10 um they were 0.352 and 0.356, which leaves the same trade and does not fit the capacitor band. The stack wells' substrate capacitance and the `tx_series` well's partly cancel (taking the latter out alone raises the harmonic), so no well can be left out.
 
