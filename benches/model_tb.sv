@@ -7,7 +7,7 @@ module model_tb;
   real tx = 0.0, ant = 0.0;
   real ant_out, rx;
   logic on_txser = 1'b0, on_txsh = 1'b1, on_rxser = 1'b0, on_rxsh = 1'b1;
-  real small_dbm = -10.0, sweep_from_dbm = -10.0, sweep_to_dbm = 40.0, sweep_step_db = 0.05;
+  real small_dbm = -10.0, sweep_from_dbm = -10.0, sweep_to_dbm = 40.0, sweep_step_db = 0.1;
   string curve_path = "";
 
   gleam_antenna_core core (
@@ -44,7 +44,7 @@ module model_tb;
     #1000;
   endtask
 
-  real small_gain, gain, gain_12dbm, previous_gain, previous_dbm, p1db, dbm;
+  real small_gain, gain, gain_12dbm, gain_20dbm, previous_gain, previous_dbm, p1db, dbm;
   int curve;
 
   initial begin
@@ -96,6 +96,8 @@ module model_tb;
         $fdisplay(curve, "%.3f %.6f", dbm, gain);
       if ($abs(dbm - 12.0) < sweep_step_db / 2.0)
         gain_12dbm = gain;
+      if ($abs(dbm - 20.0) < sweep_step_db / 2.0)
+        gain_20dbm = gain;
       if (p1db == 0.0 && gain <= small_gain - 1.0)
         p1db = previous_dbm + (small_gain - 1.0 - previous_gain) / (gain - previous_gain) * (dbm - previous_dbm);
       previous_gain = gain;
@@ -104,6 +106,7 @@ module model_tb;
     if (curve_path != "")
       $fclose(curve);
     $display("model_compression_12dbm_db = %.6f", small_gain - gain_12dbm);
+    $display("model_compression_20dbm_db = %.6f", small_gain - gain_20dbm);
     if (p1db == 0.0)
       $fatal(1, "model_tb: gain within 1 dB of small signal up to %.1f dBm", sweep_to_dbm);
     $display("model_p1db_dbm = %.4f", p1db);

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, main, one_line, run_folder
+from measure import MeasureError, compression, main, one_line, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 Z0 = 50.0
@@ -35,11 +35,24 @@ STACKS = {
     "rxser": ("ant", ["ant", "xcore.xrxser_n2", "xcore.xrxser_n1", "rx"]),
 }
 
+# the lift of the channel above the bodies for the body factor, and the conduction over which the
+# factor is read; each shunt arm takes the factor of the series arm built of its own devices
+LIFT = 0.2
+LIFT_RANGE = (1e-3, 0.3)
+BODY_FROM = {"txser": "txser", "txsh": "rxser", "rxser": "rxser", "rxsh": "txser"}
+
 # fit bounds: largest error of any s-parameter of a fit state, largest error of a gate's
 # first-order response where it is above 0.3, and the conduction a table may lose with level
 S_BOUND = 0.01
 GATE_BOUND = 0.05
 TABLE_SLIP = 1e-3
+
+# the transistors' compression that the model is held to, from a transient of the drawn core
+SMALL_DBM = -10
+COMPARED_DBM = 20
+SMALL_NS = 15
+LARGE_NS = 40
+CYCLES = 20
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -93,6 +106,18 @@ def deck(header, netlist, vdd):
                       f"wrdata level_{arm}_{level:02d}.dat {EVERY_S}"]
         lines.append(f"alter @v{arm}[dc] = 0")
 
+    # body factor: the series arms' conduction again with both their ends lifted above the
+    # bodies, which stay on their resistors to vss
+    for arm, (near, far) in SERIES.items():
+        ends = [f"v{NODE_NAMES[near]}", f"v{NODE_NAMES[far]}"]
+        lines += [f"alter @{end}[dc] = {LIFT}" for end in ends]
+        for level in range(LEVELS):
+            lines += [f"alter @v{arm}[dc] = {vdd * level / (LEVELS - 1):.6g}",
+                      f"sp lin 1 {CENTER:.6g} {CENTER:.6g}",
+                      f"wrdata lift_{arm}_{level:02d}.dat {EVERY_S}"]
+        lines.append(f"alter @v{arm}[dc] = 0")
+        lines += [f"alter @{end}[dc] = 0" for end in ends]
+
     # shares of the off stacks, each driven from its top end alone
     for arm, (port, nodes) in STACKS.items():
         for source in ("vant", "vtx", "vrx"):
@@ -120,6 +145,29 @@ def reference_deck(header, netlist, vdd):
         lines += [f"alter @v{arm}[dc] = {vdd if arm in on else 0}" for arm in ARMS]
         lines += [f"sp lin 1 {CENTER:.6g} {CENTER:.6g}", f"wrdata mode_{mode}.dat {EVERY_S}"]
     lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compression_deck(header, netlist, vdd):
+    """the drawn core with its straps in transmit, fed from 50 ohm at the small drive and at COMPARED_DBM"""
+    lines = ["gleam_antenna model reference: transmit compression of the drawn core with its straps",
+             f".include {header}", f".include {netlist}", f".include {ROOT / 'cells' / 'core_straps.spice'}",
+             ".option sparse", f"vvdd vdd 0 {vdd}"]
+    for arm in ARMS:
+        lines += [f"v{arm} ctl_{arm}_src 0 {vdd if arm in ('txser', 'rxsh') else 0}",
+                  f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}"]
+    lines += [
+        "xstraps tx ant rx 0 tx_core ant_core rx_core vss_core core_straps",
+        "xcore ant_core tx_core rx_core ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd vss_core switch_core",
+        f"vsrc src 0 dc 0 sin(0 {compression.drive_amplitude(SMALL_DBM):.9g} {CENTER:.6g} 0 0 0)",
+        "rsrc src tx 50", "rant ant 0 50", "rrx rx 0 50",
+        ".control", "set num_threads=1", "save src ant", "set wr_singlescale", "set wr_vecnames",
+        "option numdgt=15",
+        # the steps of the compression bench; nothing settles at the small drive, so its run is short
+        f"tran 2p {SMALL_NS}n 0 0.1p", "let out = v(ant)", "wrdata small.dat src out",
+        f"alter @vsrc[sin] = [ 0 {compression.drive_amplitude(COMPARED_DBM):.9g} {CENTER:.6g} 0 0 0 ]",
+        f"tran 2p {LARGE_NS}n 0 0.1p", "let out = v(ant)", "wrdata large.dat src out",
+        "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -256,6 +304,22 @@ def fit_conduction(arm, levels, conductance):
     return table, positive(f"vth_{arm}", vth)
 
 
+def fit_body_factor(arm, levels, table, lifted):
+    """n from the gate voltage that a lifted channel loses: lifted(L) = table(L - n lift)"""
+    levels = np.asarray(levels, dtype=float)
+    table = np.asarray(table, dtype=float)
+    rising = np.concatenate([[True], np.diff(table) > 0])
+    factors = []
+    for level, value in zip(levels, lifted):
+        if not LIFT_RANGE[0] <= value <= LIFT_RANGE[1] or not table[rising][-1] >= value:
+            continue
+        below = np.interp(value, table[rising], levels[rising])
+        factors.append((level - below) / LIFT)
+    if len(factors) < 2:
+        raise MeasureError(f"{arm} has {len(factors)} lifted levels inside {LIFT_RANGE}, fewer than two")
+    return positive(f"body factor of {arm}", float(np.median(factors)))
+
+
 def fit_share(arm, voltages):
     """largest share of the swing across one device of a stack, voltages from the top end down"""
     voltages = np.asarray(voltages, dtype=complex)
@@ -307,6 +371,7 @@ def fit(folder, vdd):
         raise MeasureError(f"the model misses state {worst} by {errors[worst]:.4g} in s, over {S_BOUND}")
 
     levels = vdd * np.arange(LEVELS) / (LEVELS - 1)
+    tables, factors = {}, {}
     for index, arm in enumerate(ARMS):
         conductance = []
         for level in range(LEVELS):
@@ -314,6 +379,14 @@ def fit(folder, vdd):
             conductance.append(arm_conductance(arm, to_y(s)))
         table, vth = fit_conduction(arm, levels, conductance)
         parameters[f"vth_{arm}"] = vth
+        tables[arm] = table
+        if arm in SERIES:
+            lifted = []
+            for level in range(LEVELS):
+                _, s = read_s(os.path.join(folder, f"lift_{arm}_{level:02d}.dat"))
+                lifted.append(arm_conductance(arm, to_y(s)))
+            span = conductance[-1] - conductance[0]
+            factors[arm] = fit_body_factor(arm, levels, table, (np.asarray(lifted) - conductance[0]) / span)
         for level, value in enumerate(table):
             parameters[f"conduction_{index * LEVELS + level}"] = float(value)
 
@@ -330,6 +403,8 @@ def fit(folder, vdd):
         taus = [fit_gate(arm, freq, responses[:, gate]) for gate in range(len(GATES[arm]))]
         parameters[f"tau_ns_{arm}"] = 1e9 * max(taus)
 
+    for arm in ARMS:
+        parameters[f"body_n_{arm}"] = factors[BODY_FROM[arm]]
     return parameters, errors
 
 
@@ -344,6 +419,7 @@ def parameter_file(parameters, straps, vdd):
                   f"coff_{index} {parameters.get('coff_' + arm, 0.0):.9g}",
                   f"vth_{index} {parameters['vth_' + arm]:.9g}",
                   f"share_{index} {parameters['share_' + arm]:.9g}",
+                  f"body_n_{index} {parameters['body_n_' + arm]:.9g}",
                   f"tau_ns_{index} {parameters['tau_ns_' + arm]:.9g}"]
     lines += [f"{name} {value:.9g}" for name, value in parameters.items() if name.startswith("conduction_")]
     return "\n".join(lines) + "\n"
@@ -364,7 +440,13 @@ def transistor_loss(folder):
 
 
 MODEL_FIGURES = ("model_tx_il_db", "model_iso_ant_rx_db", "model_rx_il_db",
-                 "model_compression_12dbm_db", "model_p1db_dbm")
+                 "model_compression_12dbm_db", "model_compression_20dbm_db", "model_p1db_dbm")
+
+
+def transistor_compression(folder):
+    figures = compression.measure(os.path.join(folder, "small.dat"), os.path.join(folder, "large.dat"),
+                                  CENTER, CYCLES, SMALL_DBM, COMPARED_DBM)
+    return figures["compression_db"]
 
 
 def read_model(output):
@@ -391,7 +473,8 @@ def run(command, folder, log):
 
 
 def simulate(folder, header, netlist, vdd):
-    for name, text in (("fit.sp", deck(header, netlist, vdd)), ("reference.sp", reference_deck(header, netlist, vdd))):
+    for name, text in (("fit.sp", deck(header, netlist, vdd)), ("reference.sp", reference_deck(header, netlist, vdd)),
+                       ("compression.sp", compression_deck(header, netlist, vdd))):
         Path(folder, name).write_text(text)
         run(["ngspice", "-b", name], folder, name.replace(".sp", ".log"))
         log = Path(folder, name.replace(".sp", ".log")).read_text()
@@ -434,6 +517,7 @@ def measure(args):
     Path(folder, "model.params").write_text(parameter_file(parameters, straps, vdd))
     model = run_model(folder, vdd, args.curve)
     transistors = transistor_loss(folder)
+    transistors["compression_db"] = transistor_compression(folder)
 
     figures = {
         "tx_il_delta_db": model["model_tx_il_db"] - transistors["tx_il_db"],
@@ -446,15 +530,18 @@ def measure(args):
         "model_iso_ant_rx_db": model["model_iso_ant_rx_db"],
         "transistor_iso_ant_rx_db": transistors["iso_ant_rx_db"],
         "model_compression_12dbm_db": model["model_compression_12dbm_db"],
+        "compression_20_delta_db": model["model_compression_20dbm_db"] - transistors["compression_db"],
+        "model_compression_20dbm_db": model["model_compression_20dbm_db"],
+        "transistor_compression_20dbm_db": transistors["compression_db"],
         "fit_residual_s": max(errors.values()),
     }
     for arm in ARMS:
         figures[f"ron_{arm}_ohm"] = parameters[f"ron_{arm}"]
         figures[f"vth_{arm}_v"] = parameters[f"vth_{arm}"]
-        figures[f"hold_{arm}_v"] = 2 * parameters[f"vth_{arm}"] / parameters[f"share_{arm}"]
         if arm in STACKS:
             figures[f"share_{arm}"] = parameters[f"share_{arm}"]
         figures[f"tau_{arm}_ns"] = parameters[f"tau_ns_{arm}"]
+        figures[f"body_n_{arm}"] = parameters[f"body_n_{arm}"]
     return figures
 
 

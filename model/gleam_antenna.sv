@@ -41,12 +41,18 @@ endmodule
 
 // the four arms, their drivers and the strap resistance, at one frequency
 //
-// nodes tx, ant and rx each have an admittance to ground g + jwc: the off shunt arm there and the
-// series arms' share. A series arm is its off capacitance in parallel with its channel, a / ron,
-// and a shunt arm adds its channel a / ron at its node. The conduction a of an arm follows its
-// gate voltage through a table, and the gate follows the driver with the gate time constant.
-// An off arm clips once the swing across it passes its hold swing 2 vth / share, with the
-// describing function of a dead zone
+// nodes tx, ant and rx each have an admittance g + jwc to the core's vss, which returns to ground
+// through the vss strap together with the shunt channels. A series arm is its off capacitance in
+// parallel with its channel, and a shunt arm is its channel alone. The conduction a of an arm
+// follows its gate voltage through a table, and the gate follows the driver with the gate time
+// constant.
+//
+// Under a large swing each channel is taken at the fundamental from the charge-sheet integral of
+// its table. The gate and the body of a device sit at the mean of its drain and source, so a point
+// of the channel at v from that mean conducts as the table at gate - n v, where n is the body
+// factor. A device that takes share of the arm's swing x carries (A(gate + n x/2) - A(gate - n x/2))
+// / (n share ron), with A the table integrated over gate voltage, and the arm's conductance is the
+// fundamental of that current. At small swings it is a / ron.
 //
 // parameters default to the typical corner; +gleam_params=FILE loads another corner's fit,
 // written by measure.model
@@ -65,11 +71,14 @@ module gleam_antenna_core (
   localparam real PI = 3.14159265358979;
   localparam int TABLE = 19;
   localparam int PASSES = 40;
-  localparam int HALVINGS = 48;
+  localparam int STEPS = 60;
+  localparam real TOLERANCE = 1e-12;
+  localparam int POINTS = 16;
   localparam real STEP_NS = 0.25;
 
-  // arm indices
+  // arm indices, and the nodes of the network
   localparam int TXSER = 0, TXSH = 1, RXSER = 2, RXSH = 3;
+  localparam int TX = 0, ANT = 1, RX = 2, VSS = 3, NODES = 4;
 
   // typical corner (tt, 1.8 V, 27 C), fitted on the extracted core by measure.model in the
   // signoff sim of the model bench of 2026-12-23 12:01 UTC
@@ -84,6 +93,7 @@ module gleam_antenna_core (
   real coff [0:3] = '{1.26e-13, 0, 8.757e-14, 0};
   real vth [0:3] = '{0.7197, 0.7197, 0.7198, 0.7197};
   real share [0:3] = '{1, 0.3426, 0.3429, 1};
+  real body_n [0:3] = '{1.3, 1.3, 1.3, 1.3};
   real tau_ns [0:3] = '{8.229, 8.545, 8.795, 8.238};
 
   // conduction of each arm at gate levels k/18 of vdd_fit, 0 off and 1 on
@@ -94,15 +104,20 @@ module gleam_antenna_core (
     0, 0, 0, 0, 1.361e-05, 0.0003936, 0.004164, 0.02871, 0.1072, 0.2285, 0.3552, 0.4729, 0.5796, 0.6755, 0.7607, 0.8354, 0.8998, 0.9545, 1
   };
 
+  // the tables integrated over gate voltage, volts
+  real integral [0:4*TABLE-1];
+
   // state
   real gate [0:3];
   real a [0:3];
-  real clip [0:3];
+  real channel [0:3];
   real omega;
   bit converged = 1'b1;
 
-  // node voltages of the last solution, volts peak
-  real v_tx_re, v_tx_im, v_ant_re, v_ant_im, v_rx_re, v_rx_im;
+  // the network's nodal equations, and its node voltages of the last solution, volts peak
+  real y_re [0:NODES*NODES-1], y_im [0:NODES*NODES-1];
+  real i_re [0:NODES-1], i_im [0:NODES-1];
+  real v_re [0:NODES-1], v_im [0:NODES-1];
 
   task automatic c_mul(input real ar, ai, br, bi, output real r, i);
     r = ar * br - ai * bi;
@@ -116,24 +131,8 @@ module gleam_antenna_core (
     i = (ai * br - ar * bi) / d;
   endtask
 
-  // series y with y_far to ground behind it, seen from the near node
-  task automatic c_behind(input real sr, si, fr, fi, output real r, i);
-    real pr, pi;
-    c_mul(sr, si, fr, fi, pr, pi);
-    c_div(pr, pi, sr + fr, si + fi, r, i);
-  endtask
-
   function automatic real magnitude(input real re, im);
     return $sqrt(re * re + im * im);
-  endfunction
-
-  // dead zone of half width hold and slope g: conductance at the fundamental
-  function automatic real dead_zone(input real amplitude, hold, g);
-    real ratio;
-    if (amplitude <= hold)
-      return 0.0;
-    ratio = hold / amplitude;
-    return g * (1.0 - 2.0 / PI * ($asin(ratio) + ratio * $sqrt(1.0 - ratio * ratio)));
   endfunction
 
   function automatic real lookup(input int arm, input real level);
@@ -149,112 +148,180 @@ module gleam_antenna_core (
       + (position - below) * (conduction[arm * TABLE + below + 1] - conduction[arm * TABLE + below]);
   endfunction
 
-  // admittances at the present conduction and clipping
-  task automatic arm_admittances(output real txser_re, txser_im, rxser_re, rxser_im,
-                                 output real tx_re, tx_im, ant_re, ant_im, rx_re, rx_im);
-    real shunt_tx, shunt_rx;
-    txser_re = a[TXSER] / ron[TXSER] + clip[TXSER];
-    txser_im = omega * coff[TXSER];
-    rxser_re = a[RXSER] / ron[RXSER] + clip[RXSER];
-    rxser_im = omega * coff[RXSER];
+  task automatic integrate_tables();
+    real step;
+    step = vdd_fit / (TABLE - 1);
+    for (int arm = 0; arm < 4; arm++) begin
+      integral[arm * TABLE] = 0.0;
+      for (int level = 1; level < TABLE; level++)
+        integral[arm * TABLE + level] = integral[arm * TABLE + level - 1]
+          + 0.5 * step * (conduction[arm * TABLE + level - 1] + conduction[arm * TABLE + level]);
+    end
+  endtask
 
-    // the shunt channels return through the vss strap
-    shunt_tx = a[TXSH] > 0.0 ? 1.0 / (ron[TXSH] / a[TXSH] + r_vss) : 0.0;
-    shunt_rx = a[RXSH] > 0.0 ? 1.0 / (ron[RXSH] / a[RXSH] + r_vss) : 0.0;
-    tx_re = g_tx + shunt_tx + clip[TXSH];
-    tx_im = omega * c_tx;
-    ant_re = g_ant;
-    ant_im = omega * c_ant;
-    rx_re = g_rx + shunt_rx + clip[RXSH];
-    rx_im = omega * c_rx;
+  // A: the table integrated from 0 to a gate voltage, held at its last level above the table
+  function automatic real table_integral(input int arm, input real volts);
+    real step, position, fraction, low, high;
+    int below;
+    if (volts <= 0.0)
+      return 0.0;
+    step = vdd_fit / (TABLE - 1);
+    position = volts / step;
+    if (position >= TABLE - 1)
+      return integral[arm * TABLE + TABLE - 1] + (volts - vdd_fit) * conduction[arm * TABLE + TABLE - 1];
+    below = int'($floor(position));
+    fraction = position - below;
+    low = conduction[arm * TABLE + below];
+    high = conduction[arm * TABLE + below + 1];
+    return integral[arm * TABLE + below] + step * fraction * (low + 0.5 * fraction * (high - low));
+  endfunction
+
+  // the arm's channel conductance at the fundamental of a swing of this amplitude across it,
+  // by the midpoint rule over a quarter cycle, where the current is odd and symmetric
+  function automatic real fundamental(input int arm, input real amplitude);
+    real lift, sum, angle;
+    lift = 0.5 * body_n[arm] * share[arm] * amplitude;
+    if (lift < 1e-6)
+      return a[arm] / ron[arm];
+    sum = 0.0;
+    for (int point = 0; point < POINTS; point++) begin
+      angle = (point + 0.5) * PI / (2.0 * POINTS);
+      sum += (table_integral(arm, gate[arm] + lift * $sin(angle))
+              - table_integral(arm, gate[arm] - lift * $sin(angle))) * $sin(angle);
+    end
+    return sum / POINTS / (lift * ron[arm]);
+  endfunction
+
+  task automatic stamp(input int from, input int to, input real re, input real im);
+    y_re[from * NODES + from] += re;
+    y_im[from * NODES + from] += im;
+    if (to >= 0) begin
+      y_re[to * NODES + to] += re;
+      y_im[to * NODES + to] += im;
+      y_re[from * NODES + to] -= re;
+      y_im[from * NODES + to] -= im;
+      y_re[to * NODES + from] -= re;
+      y_im[to * NODES + from] -= im;
+    end
   endtask
 
   // node voltages for waves a_tx and a_ant arriving together in phase, the ports terminated
   task automatic solve_nodes(input real a_tx, a_ant);
-    real ys_tx_re, ys_tx_im, ys_rx_re, ys_rx_im;
-    real yt_re, yt_im, ya_re, ya_im, yr_re, yr_im;
-    real g_port_tx, g_port_ant, g_port_rx;
-    real rx_side_re, rx_side_im, tx_side_re, tx_side_im;
-    real total_re, total_im, i_re, i_im;
-    real ant_self_re, ant_self_im, tx_self_re, tx_self_im;
-    real k_re, k_im, d_re, d_im;
+    real f_re, f_im, t_re, t_im;
+    for (int index = 0; index < NODES * NODES; index++) begin
+      y_re[index] = 0.0;
+      y_im[index] = 0.0;
+    end
+    for (int node = 0; node < NODES; node++) begin
+      i_re[node] = 0.0;
+      i_im[node] = 0.0;
+    end
 
-    arm_admittances(ys_tx_re, ys_tx_im, ys_rx_re, ys_rx_im, yt_re, yt_im, ya_re, ya_im, yr_re, yr_im);
-    g_port_tx = 1.0 / (z0 + r_tx);
-    g_port_ant = 1.0 / (z0 + r_ant);
-    g_port_rx = 1.0 / (z0 + r_rx);
+    // ports through their straps, the vss strap to ground
+    stamp(TX, -1, 1.0 / (z0 + r_tx), 0.0);
+    stamp(ANT, -1, 1.0 / (z0 + r_ant), 0.0);
+    stamp(RX, -1, 1.0 / (z0 + r_rx), 0.0);
+    stamp(VSS, -1, r_vss > 0.0 ? 1.0 / r_vss : 1e9, 0.0);
+    i_re[TX] = 2.0 * a_tx / (z0 + r_tx);
+    i_re[ANT] = 2.0 * a_ant / (z0 + r_ant);
 
-    // rx hangs behind rx_series, so only tx and ant remain
-    c_behind(ys_rx_re, ys_rx_im, yr_re + g_port_rx, yr_im, rx_side_re, rx_side_im);
-    ant_self_re = ya_re + g_port_ant + rx_side_re + ys_tx_re;
-    ant_self_im = ya_im + rx_side_im + ys_tx_im;
-    tx_self_re = yt_re + g_port_tx + ys_tx_re;
-    tx_self_im = yt_im + ys_tx_im;
+    // nodes to vss, and the arms
+    stamp(TX, VSS, g_tx, omega * c_tx);
+    stamp(ANT, VSS, g_ant, omega * c_ant);
+    stamp(RX, VSS, g_rx, omega * c_rx);
+    stamp(TX, ANT, channel[TXSER], omega * coff[TXSER]);
+    stamp(ANT, RX, channel[RXSER], omega * coff[RXSER]);
+    stamp(TX, VSS, channel[TXSH], 0.0);
+    stamp(RX, VSS, channel[RXSH], 0.0);
 
-    // two nodes joined by tx_series: [tx_self -ys; -ys ant_self] v = 2 a g_port
-    c_mul(tx_self_re, tx_self_im, ant_self_re, ant_self_im, d_re, d_im);
-    c_mul(ys_tx_re, ys_tx_im, ys_tx_re, ys_tx_im, k_re, k_im);
-    d_re = d_re - k_re;
-    d_im = d_im - k_im;
-
-    // tx = (ant_self i_tx + ys i_ant) / d, ant = (ys i_tx + tx_self i_ant) / d
-    i_re = 2.0 * a_tx * g_port_tx;
-    total_re = ant_self_re * i_re + ys_tx_re * 2.0 * a_ant * g_port_ant;
-    total_im = ant_self_im * i_re + ys_tx_im * 2.0 * a_ant * g_port_ant;
-    c_div(total_re, total_im, d_re, d_im, v_tx_re, v_tx_im);
-    total_re = ys_tx_re * i_re + tx_self_re * 2.0 * a_ant * g_port_ant;
-    total_im = ys_tx_im * i_re + tx_self_im * 2.0 * a_ant * g_port_ant;
-    c_div(total_re, total_im, d_re, d_im, v_ant_re, v_ant_im);
-
-    // rx divides from ant
-    c_mul(v_ant_re, v_ant_im, ys_rx_re, ys_rx_im, total_re, total_im);
-    c_div(total_re, total_im, ys_rx_re + yr_re + g_port_rx, ys_rx_im + yr_im, v_rx_re, v_rx_im);
+    // gaussian elimination; every pivot is a node's whole admittance, so none is small
+    for (int pivot = 0; pivot < NODES; pivot++)
+      for (int row = pivot + 1; row < NODES; row++) begin
+        c_div(y_re[row * NODES + pivot], y_im[row * NODES + pivot],
+              y_re[pivot * NODES + pivot], y_im[pivot * NODES + pivot], f_re, f_im);
+        for (int column = pivot; column < NODES; column++) begin
+          c_mul(f_re, f_im, y_re[pivot * NODES + column], y_im[pivot * NODES + column], t_re, t_im);
+          y_re[row * NODES + column] -= t_re;
+          y_im[row * NODES + column] -= t_im;
+        end
+        c_mul(f_re, f_im, i_re[pivot], i_im[pivot], t_re, t_im);
+        i_re[row] -= t_re;
+        i_im[row] -= t_im;
+      end
+    for (int row = NODES - 1; row >= 0; row--) begin
+      t_re = i_re[row];
+      t_im = i_im[row];
+      for (int column = row + 1; column < NODES; column++) begin
+        c_mul(y_re[row * NODES + column], y_im[row * NODES + column], v_re[column], v_im[column], f_re, f_im);
+        t_re -= f_re;
+        t_im -= f_im;
+      end
+      // a task's output into an array element with a variable index stops vvp, hence the copies
+      c_div(t_re, t_im, y_re[row * NODES + row], y_im[row * NODES + row], f_re, f_im);
+      v_re[row] = f_re;
+      v_im[row] = f_im;
+    end
   endtask
 
   // swing across each arm
   function automatic real swing(input int arm);
     case (arm)
-      TXSER: return magnitude(v_tx_re - v_ant_re, v_tx_im - v_ant_im);
-      TXSH: return magnitude(v_tx_re, v_tx_im);
-      RXSER: return magnitude(v_ant_re - v_rx_re, v_ant_im - v_rx_im);
-      default: return magnitude(v_rx_re, v_rx_im);
+      TXSER: return magnitude(v_re[TX] - v_re[ANT], v_im[TX] - v_im[ANT]);
+      TXSH: return magnitude(v_re[TX] - v_re[VSS], v_im[TX] - v_im[VSS]);
+      RXSER: return magnitude(v_re[ANT] - v_re[RX], v_im[ANT] - v_im[RX]);
+      default: return magnitude(v_re[RX] - v_re[VSS], v_im[RX] - v_im[VSS]);
     endcase
   endfunction
 
-  function automatic real clip_target(input int arm);
-    return (1.0 - a[arm]) * dead_zone(swing(arm), 2.0 * vth[arm] / share[arm], 1.0 / ron[arm]);
-  endfunction
+  // the excess of an arm's fundamental over a trial conductance, the others held
+  task automatic excess(input int arm, input real trial, a_tx, a_ant, output real result);
+    channel[arm] = trial;
+    solve_nodes(a_tx, a_ant);
+    result = fundamental(arm, swing(arm)) - trial;
+  endtask
 
-  // off arms clip with the swing. Each arm's clip conductance is found by bisection with the
-  // others held, since more clip means less swing, and the arms are swept until none moves
+  // each arm's conductance is found by regula falsi (the Illinois rule) with the others held,
+  // since more conductance means less swing, and the arms are swept until none moves
   task automatic settle(input real a_tx, a_ant);
-    real low, high, change, held;
+    real low, high, low_excess, high_excess, trial, trial_excess, change, held;
+    int side;
     bit done;
     for (int arm = 0; arm < 4; arm++)
-      clip[arm] = 0.0;
+      channel[arm] = a[arm] / ron[arm];
     solve_nodes(a_tx, a_ant);
     done = 1'b0;
     for (int pass = 0; pass < PASSES && !done; pass++) begin
       change = 0.0;
       for (int arm = 0; arm < 4; arm++) begin
-        held = clip[arm];
-        clip[arm] = 0.0;
-        solve_nodes(a_tx, a_ant);
-        if (clip_target(arm) > 0.0) begin
-          low = 0.0;
-          high = 1.0 / ron[arm];
-          for (int halving = 0; halving < HALVINGS; halving++) begin
-            clip[arm] = 0.5 * (low + high);
-            solve_nodes(a_tx, a_ant);
-            if (clip_target(arm) > clip[arm])
-              low = clip[arm];
-            else
-              high = clip[arm];
+        held = channel[arm];
+        low = 0.0;
+        high = 2.0 / ron[arm];
+        excess(arm, low, a_tx, a_ant, low_excess);
+        excess(arm, high, a_tx, a_ant, high_excess);
+        side = 0;
+        trial = held;
+        for (int step = 0; step < STEPS && high - low > TOLERANCE / ron[arm]; step++) begin
+          trial = (low * high_excess - high * low_excess) / (high_excess - low_excess);
+          excess(arm, trial, a_tx, a_ant, trial_excess);
+          if (trial_excess > 0.0) begin
+            low = trial;
+            low_excess = trial_excess;
+            if (side == 1)
+              high_excess *= 0.5;
+            side = 1;
+          end else begin
+            high = trial;
+            high_excess = trial_excess;
+            if (side == -1)
+              low_excess *= 0.5;
+            side = -1;
           end
-          clip[arm] = 0.5 * (low + high);
-          solve_nodes(a_tx, a_ant);
+          if ($abs(trial_excess) * ron[arm] < TOLERANCE)
+            break;
         end
-        change += $abs(clip[arm] - held) * ron[arm];
+        channel[arm] = trial;
+        solve_nodes(a_tx, a_ant);
+        change += $abs(channel[arm] - held) * ron[arm];
       end
       done = change < 1e-9;
     end
@@ -275,12 +342,12 @@ module gleam_antenna_core (
     leak = 0.0;
     if (tx != 0.0) begin
       settle(tx, 0.0);
-      through = magnitude(v_ant_re, v_ant_im) * z0 / (z0 + r_ant);
-      leak = magnitude(v_rx_re, v_rx_im) * z0 / (z0 + r_rx);
+      through = magnitude(v_re[ANT], v_im[ANT]) * z0 / (z0 + r_ant);
+      leak = magnitude(v_re[RX], v_im[RX]) * z0 / (z0 + r_rx);
     end
     if (ant != 0.0) begin
       settle(0.0, ant);
-      leak += magnitude(v_rx_re, v_rx_im) * z0 / (z0 + r_rx);
+      leak += magnitude(v_re[RX], v_im[RX]) * z0 / (z0 + r_rx);
     end
     ant_out = through;
     rx = leak;
@@ -315,6 +382,7 @@ module gleam_antenna_core (
       else if ($sscanf(name, "coff_%d", index) == 1 && index >= 0 && index < 4) coff[index] = value;
       else if ($sscanf(name, "vth_%d", index) == 1 && index >= 0 && index < 4) vth[index] = value;
       else if ($sscanf(name, "share_%d", index) == 1 && index >= 0 && index < 4) share[index] = value;
+      else if ($sscanf(name, "body_n_%d", index) == 1 && index >= 0 && index < 4) body_n[index] = value;
       else if ($sscanf(name, "tau_ns_%d", index) == 1 && index >= 0 && index < 4) tau_ns[index] = value;
       else if ($sscanf(name, "conduction_%d", index) == 1 && index >= 0 && index < 4 * TABLE)
         conduction[index] = value;
@@ -324,8 +392,8 @@ module gleam_antenna_core (
     if (!$feof(file))
       $fatal(1, "gleam_antenna_core: unreadable line after %0d parameters in %s", count, path);
     $fclose(file);
-    if (count != 13 + 5 * 4 + 4 * TABLE)
-      $fatal(1, "gleam_antenna_core: %0d parameters in %s, expected %0d", count, path, 13 + 5 * 4 + 4 * TABLE);
+    if (count != 13 + 6 * 4 + 4 * TABLE)
+      $fatal(1, "gleam_antenna_core: %0d parameters in %s, expected %0d", count, path, 13 + 6 * 4 + 4 * TABLE);
   endtask
 
   string path;
@@ -334,6 +402,7 @@ module gleam_antenna_core (
     if ($value$plusargs("gleam_params=%s", path))
       load(path);
     omega = 2.0 * PI * freq;
+    integrate_tables();
     for (int arm = 0; arm < 4; arm++)
       gate[arm] = 0.0;
     if (unknown_enable())
