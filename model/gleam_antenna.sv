@@ -15,9 +15,17 @@ module gleam_antenna (
 
   logic on_txser, on_txsh, on_rxser, on_rxsh;
 
+  // a reset held low from time 0 by a declaration makes no falling edge, and the sequencer's
+  // flops would wait for a clock. The copy starts unknown and takes the level at time 0, so the
+  // asynchronous reset acts at once, as in hardware
+  logic reset_n;
+
+  always_comb
+    reset_n = rst_n;
+
   seq sequencer (
     .clk(clk),
-    .rst_n(rst_n),
+    .rst_n(reset_n),
     .tx_en(tx_en),
     .tx_series_on(on_txser),
     .tx_shunt_on(on_txsh),
@@ -286,46 +294,81 @@ module gleam_antenna_core (
     rx = leak;
   endtask
 
-  // parameter file: one "name value" pair a line, every name once
+  // parameter file: one "name value" pair a line, in any order, every expected name exactly once
+  string params_path, line_name, missing;
+  real line_value;
+  bit line_taken;
+  int slot;
+  bit given [$];
+
+  // one expected name, its slot found by its place in take_all
+  task automatic take(input string name, inout real target);
+    if (slot == given.size())
+      given.push_back(1'b0);
+    if (line_name == name) begin
+      if (given[slot])
+        $fatal(1, "gleam_antenna_core: %s given twice in %s", name, params_path);
+      given[slot] = 1'b1;
+      target = line_value;
+      line_taken = 1'b1;
+    end
+    if (line_name == "" && !given[slot])
+      missing = {missing, " ", name};
+    slot++;
+  endtask
+
+  // every parameter of the file, one line each. The task is static because Icarus crashes when
+  // an automatic loop index selects the array element of an inout argument
+  task take_all();
+    slot = 0;
+    take("freq", freq);
+    take("z0", z0);
+    take("vdd_fit", vdd_fit);
+    take("r_tx", r_tx);
+    take("r_ant", r_ant);
+    take("r_rx", r_rx);
+    take("r_vss", r_vss);
+    take("g_tx", g_tx);
+    take("c_tx", c_tx);
+    take("g_ant", g_ant);
+    take("c_ant", c_ant);
+    take("g_rx", g_rx);
+    take("c_rx", c_rx);
+    for (int arm = 0; arm < 4; arm++) begin
+      take($sformatf("ron_%0d", arm), ron[arm]);
+      take($sformatf("coff_%0d", arm), coff[arm]);
+      take($sformatf("vth_%0d", arm), vth[arm]);
+      take($sformatf("share_%0d", arm), share[arm]);
+      take($sformatf("tau_ns_%0d", arm), tau_ns[arm]);
+    end
+    for (int index = 0; index < 4 * TABLE; index++)
+      take($sformatf("conduction_%0d", index), conduction[index]);
+  endtask
+
   task automatic load(input string path);
-    int file, count, index;
-    string name;
-    real value;
+    int file, lines;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "gleam_antenna_core: cannot open %s", path);
-    count = 0;
-    while ($fscanf(file, "%s %f\n", name, value) == 2) begin
-      count++;
-      // Icarus cannot case on a string, hence the chain
-      if (name == "freq") freq = value;
-      else if (name == "z0") z0 = value;
-      else if (name == "vdd_fit") vdd_fit = value;
-      else if (name == "r_tx") r_tx = value;
-      else if (name == "r_ant") r_ant = value;
-      else if (name == "r_rx") r_rx = value;
-      else if (name == "r_vss") r_vss = value;
-      else if (name == "g_tx") g_tx = value;
-      else if (name == "c_tx") c_tx = value;
-      else if (name == "g_ant") g_ant = value;
-      else if (name == "c_ant") c_ant = value;
-      else if (name == "g_rx") g_rx = value;
-      else if (name == "c_rx") c_rx = value;
-      else if ($sscanf(name, "ron_%d", index) == 1 && index >= 0 && index < 4) ron[index] = value;
-      else if ($sscanf(name, "coff_%d", index) == 1 && index >= 0 && index < 4) coff[index] = value;
-      else if ($sscanf(name, "vth_%d", index) == 1 && index >= 0 && index < 4) vth[index] = value;
-      else if ($sscanf(name, "share_%d", index) == 1 && index >= 0 && index < 4) share[index] = value;
-      else if ($sscanf(name, "tau_ns_%d", index) == 1 && index >= 0 && index < 4) tau_ns[index] = value;
-      else if ($sscanf(name, "conduction_%d", index) == 1 && index >= 0 && index < 4 * TABLE)
-        conduction[index] = value;
-      else
-        $fatal(1, "gleam_antenna_core: unknown parameter %s in %s", name, path);
+    params_path = path;
+    lines = 0;
+    while ($fscanf(file, "%s %f\n", line_name, line_value) == 2) begin
+      lines++;
+      line_taken = 1'b0;
+      take_all();
+      if (!line_taken)
+        $fatal(1, "gleam_antenna_core: unknown parameter %s in %s", line_name, path);
     end
     if (!$feof(file))
-      $fatal(1, "gleam_antenna_core: unreadable line after %0d parameters in %s", count, path);
+      $fatal(1, "gleam_antenna_core: unreadable line after %0d parameters in %s", lines, path);
     $fclose(file);
-    if (count != 13 + 5 * 4 + 4 * TABLE)
-      $fatal(1, "gleam_antenna_core: %0d parameters in %s, expected %0d", count, path, 13 + 5 * 4 + 4 * TABLE);
+
+    // an empty name matches none, so this pass lists the names never given
+    line_name = "";
+    missing = "";
+    take_all();
+    if (missing != "")
+      $fatal(1, "gleam_antenna_core: %s lacks%s", path, missing);
   endtask
 
   string path;
@@ -336,7 +379,8 @@ module gleam_antenna_core (
     omega = 2.0 * PI * freq;
     for (int arm = 0; arm < 4; arm++)
       gate[arm] = 0.0;
-    if (unknown_enable())
+    start_gates();
+    if (unsolvable())
       mark_unknown();
     else
       update();
@@ -364,20 +408,74 @@ module gleam_antenna_core (
     tx_solved = $sqrt(-1.0);
   endtask
 
-  // the outputs answer an enable at once, from the gates as they stand
-  always @(on_txser, on_txsh, on_rxser, on_rxsh)
-    if (unknown_enable())
+  // supply range of the specification. An unconnected vdd reads 0 V, and NaN fails both bounds
+  localparam real VDD_LOW = 1.62, VDD_HIGH = 1.98;
+
+  function automatic bit supply_in_range();
+    return vdd >= VDD_LOW && vdd <= VDD_HIGH;
+  endfunction
+
+  function automatic bit unsolvable();
+    return unknown_enable() || !supply_in_range();
+  endfunction
+
+  // one message each time vdd leaves its range
+  bit supplied = 1'b1;
+
+  task automatic check_supply();
+    if (supply_in_range())
+      supplied = 1'b1;
+    else if (supplied) begin
+      supplied = 1'b0;
+      $display("gleam_antenna_core: vdd %g V is outside 1.62 to 1.98 V at %0.3f ns, so ant_out and rx are not a number",
+               vdd, $realtime);
+    end
+  endtask
+
+  // the conduction tables are read at gate / vdd_fit, so the loss does not follow vdd
+  bit fit_warned = 1'b0;
+
+  task automatic check_fit();
+    if (!fit_warned && supply_in_range() && $abs(vdd - vdd_fit) > 1e-3) begin
+      fit_warned = 1'b1;
+      $display("gleam_antenna_core: warning: vdd %g V differs from vdd_fit %g V, and the model's figures are fitted at vdd_fit",
+               vdd, vdd_fit);
+    end
+  endtask
+
+  // at time 0 the gates start where their drivers hold them, as from an operating point, so a
+  // reset held from time 0 shows isolate with both shunts on at once
+  task automatic start_gates();
+    if (!unknown_enable() && vdd == vdd) begin
+      gate[TXSER] = on_txser ? vdd : 0.0;
+      gate[TXSH] = on_txsh ? vdd : 0.0;
+      gate[RXSER] = on_rxser ? vdd : 0.0;
+      gate[RXSH] = on_rxsh ? vdd : 0.0;
+    end
+  endtask
+
+  // the outputs answer an enable or the supply at once, from the gates as they stand
+  always @(on_txser, on_txsh, on_rxser, on_rxsh, vdd) begin
+    check_supply();
+    if ($realtime == 0.0)
+      start_gates();
+    if (unsolvable())
       mark_unknown();
-    else if (tx_solved != tx_solved) begin
+    else if (tx_solved != tx_solved || $realtime == 0.0) begin
       tx_solved = tx;
       ant_solved = ant;
       update();
     end
+  end
 
+  // the gates follow any supply that is a number, in range or not. The fit is checked only
+  // from the first step on, once the parameters are loaded
   always #(STEP_NS) begin
     real held [0:3];
     bit moved;
-    if (unknown_enable())
+    check_supply();
+    check_fit();
+    if (unknown_enable() || vdd != vdd)
       mark_unknown();
     else begin
       for (int arm = 0; arm < 4; arm++)
@@ -389,7 +487,9 @@ module gleam_antenna_core (
       moved = tx != tx_solved || ant != ant_solved;
       for (int arm = 0; arm < 4; arm++)
         moved |= gate[arm] != held[arm];
-      if (moved) begin
+      if (!supply_in_range())
+        mark_unknown();
+      else if (moved) begin
         tx_solved = tx;
         ant_solved = ant;
         update();

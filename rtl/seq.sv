@@ -42,10 +42,12 @@ module seq #(
       state <= 2'b00;
       count <= RESET_COUNT;
     end else if (state == 2'b00) begin
-      if (count == '0)
-        state <= {sync_mode, !sync_mode};
-      else
+      // sync_mode || !sync_mode is true in hardware. An unknown sample fails it in simulation, so
+      // the sequencer holds isolate until the synchroniser has a level, not an unknown state
+      if (count != '0)
         count <= count - 1'b1;
+      else if (sync_mode || !sync_mode)
+        state <= {sync_mode, !sync_mode};
     end else if (state != {sync_mode, !sync_mode}) begin
       // 2'b11 is never reached, and it also breaks here
       state <= 2'b00;
