@@ -164,7 +164,11 @@ Each mode change puts a short peak on the RF ports where an arm's gate turns ove
 
 The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns, and an off arm clips once the swing across it passes twice its threshold over its stack share.
 
-The model starts with the fit of the typical corner. `+gleam_params=FILE` loads the fit of another corner, a file of name and value pairs that the model bench writes as `model.params` in each corner's run folder (`build/signoff/gleam_antenna/spec/model/CORNER/model.params` after a whole run, or under `build/signoff/gleam_antenna.model_sweep` after `make model-sweep`). The file must give each of the 109 parameters once, and the model stops on an unknown name or on any other count.
+The model starts with the fit of the typical corner. `+gleam_params=FILE` loads the fit of another corner, a file of name and value pairs that the model bench writes as `model.params` in each corner's run folder (`build/signoff/gleam_antenna/spec/model/CORNER/model.params` after a whole run, or under `build/signoff/gleam_antenna.model_sweep` after `make model-sweep`). The file must give every expected name exactly once, in any order, and the model stops with a message that names a name given twice, missing or not known.
+
+The model's `vdd` must equal the `vdd_fit` of the loaded file, which is 1.8 V in the typical file, 1.62 V in the files of ss_hot and ss_cold and 1.98 V in the file of ff_hot. The conduction of each arm is read at its gate level over `vdd_fit`, so the loss does not follow `vdd`, and the model prints one warning when `vdd` differs from `vdd_fit` by more than 1 mV.
+
+While `vdd` is not a number or lies outside 1.62 to 1.98 V, `ant_out` and `rx` are not a number, and the model prints one message each time `vdd` leaves that range. An unconnected `vdd` reads 0 V in Icarus and counts as outside. While `rst_n` is low the model holds isolate, also when `rst_n` is low from time 0 with no falling edge. In simulation an unknown `tx_en` leaves the sequencer in the mode or in isolate where it is, and once `tx_en` is known the sequencer reaches the mode that it selects within its usual latency.
 
 <!-- model: written by scripts/datasheet.py; edit the script, not this table -->
 

@@ -116,7 +116,9 @@ The loss and isolation come from an AC analysis and carry no step error. The ste
 
 `model/gleam_antenna.sv` is the real-number model of the IP. Its top, `gleam_antenna`, has the IP's ports with `tx`, `ant`, `ant_out` and `rx` as wave amplitudes in volts peak on 50 ohm, and holds the sequencer (`rtl/seq.sv`) and `gleam_antenna_core`, the arms at 2.45 GHz. Each node (`tx`, `ant`, `rx`) has an admittance to ground g + jwc, which is the off shunt arm there with the series arms' share. A series arm is its off capacitance in parallel with its channel a/Ron, and a shunt arm adds a/(Ron + Rvss) at its node, where a is the arm's conduction from 0 (off) to 1 (on) and Rvss the ground strap. The straps of `cells/core_straps.spice` sit in series with the ports. Loss and isolation follow from the nodal equations of the three nodes between 50 ohm ports.
 
-Each gate follows its driver with a first-order time constant, and a follows the gate voltage through a table of 19 levels. An off arm starts to conduct once the swing across it passes its hold swing 2 Vth / s, where s is the largest share of the swing across one of its devices, because the floating gate of a device sits at the mean of its drain and source. Above the hold swing the arm is a dead zone of slope 1/Ron, taken at the fundamental by its describing function, and the swing and the clip conductance are solved together by bisection. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved.
+Each gate follows its driver with a first-order time constant, and a follows the gate voltage through a table of 19 levels. An off arm starts to conduct once the swing across it passes its hold swing 2 Vth / s, where s is the largest share of the swing across one of its devices, because the floating gate of a device sits at the mean of its drain and source. Above the hold swing the arm is a dead zone of slope 1/Ron, taken at the fundamental by its describing function, and the swing and the clip conductance are solved together by bisection. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved. At time 0 the gates start at the levels that their enables hold, as from an operating point, and afterwards they follow `vdd` whenever it is a number.
+
+The outputs are not a number while an enable is unknown or `vdd` lies outside 1.62 to 1.98 V, which also catches an unconnected `vdd` (0 V in Icarus). The model prints one message each time `vdd` leaves the range and one warning when `vdd` differs from the loaded `vdd_fit` by more than 1 mV, because the conduction tables are read at the gate level over `vdd_fit`. The parameter file is checked against a list of the expected names, each with a flag that it has been given. A name given twice, a name not on the list and a name never given each stop the run with that name, so a name with a suffix (`conduction_18x`) is refused rather than read as its stem.
 
 ### Fit
 
@@ -149,6 +151,8 @@ The threshold comes from the conduction of an arm with its body at 0 V. Under a 
 ## Sequencer
 
 The sequencer is a two-flop synchroniser on `tx_en`, a two-bit state `{tx, rx}` with the written encoding kept, and a two-bit dwell counter, 20 cells of `sky130_fd_sc_hd` after synthesis. Each series enable is its own state bit with the other bit clear, and each shunt enable is the complement of its own series enable. A mode change breaks at once to isolate and makes after exactly `DWELL` (2) clocks, toward the mode that the synchroniser holds at that moment. After reset release it makes on the fourth clock edge.
+
+The make is guarded by `sync_mode || !sync_mode`, which is always true in hardware, so the synthesised sequencer keeps its 20 cells and Yosys proves the guarded RTL equivalent to the plain make for known levels (`doc/records.md`). In simulation an unknown sample fails it, so a `tx_en` that is unknown at the end of the dwell holds isolate until the synchroniser has a level, where the state would otherwise stay unknown until the next reset.
 
 ## Sequencer flow
 
@@ -204,6 +208,6 @@ The reset test checks the four enables, `ant_out` and `rx` every 0.5 ns from the
 | `late_reset` | high from time 0, low at 200.3 ns | running from time 0 | x until 50 ns, then toggling |
 | `reset_from_x` | x from time 0, low at 100.3 ns | running from time 0 | toggling from time 0 |
 
-An enable that is x or z leaves the model's arms unknown, and `ant_out` and `rx` are then not a number until every enable resolves. The model answers a change of an enable at once, from its gates as they stand, so an output is never unknown after the enables have resolved.
+An enable that is x or z leaves the model's arms unknown, and `ant_out` and `rx` are then not a number until every enable resolves. The model answers a change of an enable at once, from its gates as they stand, so an output is never unknown after the enables have resolved. The model top passes `rst_n` to the sequencer through a copy that starts unknown, so a reset held low from time 0 by a declaration, which makes no falling edge, still resets the sequencer at time 0 and the model shows isolate before the first clock edge.
 
 In the `signoff sim signoff/gleam_antenna.toml seq_bench --corner tt` of 2026-12-23 12:28 UTC, which took 13.5 s, the bench made 2745 checks of the mode and 6066 of the gain (1580 in isolate, 2814 in transmit and 1672 in receive), with 45 mode edges on a clock edge, and printed `failures = 0`. The settled gains were -0.5033 dB in transmit and -0.7180 dB in receive, from the model. The reset test made 151 checks of 6 outputs and printed `unknown_outputs = 0`. With the planted fault `seq_no_dwell` applied to a copy of the project, the same command printed `failures = 332` and `unknown_outputs = 0`, the first failure being a make one clock after its break.

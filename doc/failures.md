@@ -107,3 +107,15 @@ The macro's RF and ground pins are metal3 extensions of the core's straps to its
 ## Record benches lost their control nets in the macro
 
 Once `cells/gleam_antenna.spice` instantiated `switch_macro`, the record benches `switching` and `pa_driving` stopped with an unknown subcircuit, and the `ctl_*` nets that `idle` and `switching` probe moved from `xtop` to `xtop.xmacro`. Every bench that instantiates the top now includes the macro's schematic and its straps, and probes `xtop.xmacro.ctl_*`.
+
+## Model solved with no supply
+
+With `vdd` at 0 V or left unconnected, which reads 0 V in Icarus, the model gave a transmit loss of 14.9 dB and printed nothing, because its gates followed a supply of 0 V and every arm stayed off. The model now gives `ant_out` and `rx` as not a number while `vdd` is not a number or lies outside 1.62 to 1.98 V, prints one message each time it leaves that range, and solves again once it returns.
+
+## Parameter file checked by its count
+
+The model counted the lines of a parameter file and read indexed names with `$sscanf`, so a file with `ron_1` twice and no `ron_0` loaded with the built-in `ron_0`, and `conduction_18x` was read as `conduction_18`. The model now matches each name whole against its list of expected names, with a flag for each, and stops on a name given twice, a name not on the list or a name never given.
+
+## Model unknown after a reset from time 0 or an unknown mode
+
+A reset held low from time 0 by a declaration makes no falling edge, so the sequencer's flops stayed unknown until the first clock edge and the model's outputs were not a number. A `tx_en` still unknown when the dwell after reset ended made the state unknown, and the state then failed both of its tests and stayed unknown until the next reset. The model top now resets the sequencer through a copy of `rst_n` that starts unknown, and the model's gates start settled at time 0. The make step of `rtl/seq.sv` is guarded by `sync_mode || !sync_mode`, which is always true in hardware and keeps the synthesised sequencer's 20 cells, and which holds isolate in simulation until the synchroniser has a level.

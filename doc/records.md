@@ -137,6 +137,29 @@ The model's dead zone gives no compression below its hold swing, about 20 dBm, w
 
 The row `stack_share_txsh` (at most 0.40) catches it at every corner. The smaller capacitor also loads `tx` less, so the transmit loss falls by 0.008 dB, and the model still tracks the transistors within 0.006 dB in transmit and 0.026 dB in receive with it applied.
 
+## Model inputs
+
+`tests/test_model_inputs.py` holds the model to its rules on the supply, the parameter file, the reset and an unknown `tx_en`. Its cases were run first on the model and sequencer of commit f7a4a3c and then on the changed ones, with `build/venv/bin/python -m pytest -q tests/test_model_inputs.py`. The run on f7a4a3c at 22:46 UTC on 2026-12-23 had 23 cases, 15 failed. Before the second run on f7a4a3c at 22:57 UTC, each parameter file was copied into the run folder before loading, the samples at the instants where `vdd` steps were left out, and three cases and one check were added (a supply that is not a number, the two proofs and no mode made while `tx_en` is unknown). That run had 26 cases, 18 failed. On the changed tree at 22:57 UTC all 26 passed. Every figure is from the model in Icarus.
+
+| case | f7a4a3c | changed |
+|---|---|---|
+| `test_supply_out_of_range_gives_no_number` at 0 V, unconnected, 1.5 V, 2.1 V and not a number | failed, outputs were numbers with no message (ant_out/tx -14.9 dB at 0 V and unconnected) | passed |
+| `test_supply_in_range_is_solved` at 1.8, 1.62 and 1.98 V | passed | passed |
+| `test_supply_leaving_and_returning` | failed, solved at 1.5 V | passed |
+| `test_vdd_apart_from_vdd_fit_warns_once`, the three cases that warn (1.8015 and 1.7 V on the typical fit, 1.8 V on a fit at 1.62 V) | failed, no warning | passed |
+| `test_vdd_apart_from_vdd_fit_warns_once`, the two cases that do not warn (1.8005 V on the typical fit, 1.62 V on a fit at 1.62 V) | passed | passed |
+| `test_parameter_file_refused`, `ron_repeated`, `conduction_suffixed` and `ron_suffixed` | failed, each file loaded | passed |
+| `test_parameter_file_refused`, `name_missing` | failed, refused by its count without naming `vdd_fit` | passed |
+| `test_parameter_file_refused`, `name_unknown` | passed | passed |
+| `test_parameter_file_of_measure_model_loads`, in the written and the reversed order | passed | passed |
+| `test_reset_low_from_time_zero_holds_isolate` | failed, enables unknown at 1 ps | passed |
+| `test_mode_unknown_at_release_then_known`, transmit and receive | failed, enables still unknown five clocks after `tx_en` was known | passed |
+| `test_guarded_make_equals_the_plain_make`, `test_equivalence_proof_finds_a_swapped_make` | failed, f7a4a3c has no guarded make to compare | passed |
+
+The guarded make leaves the synthesised sequencer as it was. `make seq` gives 20 cells of the same kinds, and the Yosys proof of the first proof case shows the changed RTL equivalent to the plain make for known levels, while the second finds a make with its state bits swapped. The planted fault `seq_no_dwell` applies to the changed `rtl/seq.sv` with its hunk moved from line 49 to line 51.
+
+The sequencer's own benches were run on the changed tree on 2026-12-23. `signoff sim signoff/gleam_antenna.toml seq_bench`, started 22:51:58 UTC, took 19.5 s and printed `failures = 0` and `unknown_outputs = 0`, with 2745 checks of the mode, 6066 of the gain and 151 reset checks of 6 outputs, and settled gains of -0.5033 dB in transmit and -0.7180 dB in receive from the model, as in the run of 12:28 UTC. `signoff sim signoff/gleam_antenna.toml function --corner tt`, started 22:52:21 UTC, took 3 min 33 s on the extracted core and the sequencer's synthesised netlist and met `function_tt` and `function` with 0 errors, 0 ns of overlap, a dwell of 62.64 ns and 4 makes. `signoff sim signoff/gleam_antenna.toml model --corner tt`, started 22:52:21 UTC, took 22.8 s, loaded the parameter file that `measure.model` wrote with no warning, and read `model_tx_il` 0.00104 dB, `model_rx_il` -0.02393 dB and `model_p1db` 24.08 dBm (model against the extracted core), as in the signoff run of 20:01 UTC. `build/venv/bin/python -m pytest -q tests`, started 22:58:03 UTC, passed 324 tests in 182 s.
+
 ## Stack shares on their own bench, 2026-12-23
 
 `benches/stack_share.sp` simulates the drawn core alone with every arm off, each stack driven from its top end, in AC at 2.45 GHz. It was run at the four corners (`signoff sim signoff/gleam_antenna.toml stack_share`) on the tree of commit 8d2c243 at 19:23 UTC, and on two copies of that tree, each with one fault aimed at `stack_share_txsh` applied and `make layout core-netlist` run. In both copies `signoff extract signoff/switch_core.toml switch_core` matched the faulted layout and schematic. The faulted runs started at 19:23 UTC (`tx_shunt_body_to_vss_drawn`) and 19:24 UTC (`tx_shunt_top_capacitor_small`).
