@@ -41,6 +41,12 @@ LIFT = 0.2
 LIFT_RANGE = (1e-3, 0.3)
 BODY_FROM = {"txser": "txser", "txsh": "rxser", "rxser": "rxser", "rxsh": "txser"}
 
+# the on arms' channel against its own swing: the near end's dc level in DRAIN_STEP steps, the
+# gate at vdd above the mean of the channel's ends, as under a swing
+DRAIN = 13
+DRAIN_STEP = 0.05
+DRAIN_SLIP = 1e-3
+
 # fit bounds: largest error of any s-parameter of a fit state, largest error of a gate's
 # first-order response where it is above 0.3, and the conduction a table may lose with level
 S_BOUND = 0.01
@@ -138,6 +144,33 @@ def deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
+def drain_deck(header, netlist, vdd):
+    """each series arm on, its near end raised in dc steps and its far end held at 0 V"""
+    lines = ["gleam_antenna model fit: the on series arms against the level across them",
+             f".include {header}", f".include {netlist}", f"vvdd vdd 0 {vdd}"]
+    for arm in ARMS:
+        if arm in SERIES:
+            # the gate rides on the mean of the two ends, as under a swing
+            ends = " + ".join(f"v({NODE_NAMES[node]})" for node in SERIES[arm])
+            lines.append(f"v{arm} ctl_{arm}_level 0 0")
+            lines.append(f"b{arm} ctl_{arm}_src 0 v = v(ctl_{arm}_level) + 0.5 * ({ends})")
+        else:
+            lines.append(f"v{arm} ctl_{arm}_src 0 0")
+        lines.append(f"r{arm} ctl_{arm}_src ctl_{arm} {DRIVER_OHMS}")
+    lines += ["xcore ant tx rx ctl_txser ctl_txsh ctl_rxser ctl_rxsh vdd 0 switch_core",
+              "vant ant 0 0", "vtx tx 0 0", "vrx rx 0 0",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    stop = DRAIN_STEP * (DRAIN - 1)
+    for arm, (near, far) in SERIES.items():
+        near_name, far_name = NODE_NAMES[near], NODE_NAMES[far]
+        lines += [f"alter @v{arm}[dc] = {vdd}",
+                  f"dc v{near_name} 0 {stop:.6g} {DRAIN_STEP:.6g}",
+                  f"wrdata drain_{arm}.dat i(v{far_name})",
+                  f"alter @v{arm}[dc] = 0"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def reference_deck(header, netlist, vdd):
     lines = deck_frame("gleam_antenna model reference: the drawn core with its straps in transmit and receive",
                        header, netlist, "straps")
@@ -187,6 +220,18 @@ def read_table(path, columns):
     if len(data) == 0 or not np.isfinite(data).all():
         raise MeasureError(f"{path} holds no data or a value that is not finite")
     return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
+
+
+def read_columns(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"cannot read {path}: {one_line(error)}")
+    if data.shape[1] != columns or len(data) == 0 or not np.isfinite(data).all():
+        raise MeasureError(f"{path} does not hold {columns} finite columns")
+    return data
 
 
 def read_s(path):
@@ -320,6 +365,25 @@ def fit_body_factor(arm, levels, table, lifted):
     return positive(f"body factor of {arm}", float(np.median(factors)))
 
 
+def fit_drain(arm, levels, current):
+    """chord conductance of an on arm against the level across it, 1 at no level"""
+    levels = np.asarray(levels, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if len(levels) != DRAIN or not np.allclose(levels, DRAIN_STEP * np.arange(DRAIN), rtol=0, atol=1e-9):
+        raise MeasureError(f"{arm} drain sweep is not {DRAIN} levels {DRAIN_STEP} V apart")
+    chord = current[1:] / levels[1:]
+    if not chord[0] > 0:
+        raise MeasureError(f"{arm} carries no current at {levels[1]:.3g} V")
+
+    # the chord is even in the level, so its value at no level comes from the first two by Richardson
+    start = (4 * chord[0] - chord[1]) / 3
+    ratio = np.concatenate([[1.0], chord / start])
+    if np.diff(ratio).max() > DRAIN_SLIP:
+        at = int(np.argmax(np.diff(ratio)))
+        raise MeasureError(f"{arm} chord conductance rises by {np.diff(ratio).max():.3g} between levels {at} and {at + 1}")
+    return ratio
+
+
 def fit_share(arm, voltages):
     """largest share of the swing across one device of a stack, voltages from the top end down"""
     voltages = np.asarray(voltages, dtype=complex)
@@ -403,8 +467,15 @@ def fit(folder, vdd):
         taus = [fit_gate(arm, freq, responses[:, gate]) for gate in range(len(GATES[arm]))]
         parameters[f"tau_ns_{arm}"] = 1e9 * max(taus)
 
-    for arm in ARMS:
+    drains = {}
+    for arm in SERIES:
+        path = os.path.join(folder, f"drain_{arm}.dat")
+        data = read_columns(path, 2)
+        drains[arm] = fit_drain(arm, data[:, 0], data[:, 1])
+    for index, arm in enumerate(ARMS):
         parameters[f"body_n_{arm}"] = factors[BODY_FROM[arm]]
+        for level, value in enumerate(drains[BODY_FROM[arm]]):
+            parameters[f"drain_{index * DRAIN + level}"] = float(value)
     return parameters, errors
 
 
@@ -422,6 +493,7 @@ def parameter_file(parameters, straps, vdd):
                   f"body_n_{index} {parameters['body_n_' + arm]:.9g}",
                   f"tau_ns_{index} {parameters['tau_ns_' + arm]:.9g}"]
     lines += [f"{name} {value:.9g}" for name, value in parameters.items() if name.startswith("conduction_")]
+    lines += [f"{name} {value:.9g}" for name, value in parameters.items() if name.startswith("drain_")]
     return "\n".join(lines) + "\n"
 
 
@@ -473,7 +545,8 @@ def run(command, folder, log):
 
 
 def simulate(folder, header, netlist, vdd):
-    for name, text in (("fit.sp", deck(header, netlist, vdd)), ("reference.sp", reference_deck(header, netlist, vdd)),
+    for name, text in (("fit.sp", deck(header, netlist, vdd)), ("drain.sp", drain_deck(header, netlist, vdd)),
+                       ("reference.sp", reference_deck(header, netlist, vdd)),
                        ("compression.sp", compression_deck(header, netlist, vdd))):
         Path(folder, name).write_text(text)
         run(["ngspice", "-b", name], folder, name.replace(".sp", ".log"))

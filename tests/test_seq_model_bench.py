@@ -45,7 +45,7 @@ def test_bench_passes_on_the_sequencer(copy):
     assert result.returncode == 0, result.stderr
     assert result.stdout == PASSING
     assert "seq_bench: settled gains transmit -0.50" in result.stderr
-    assert "receive -0.71" in result.stderr
+    assert "receive -0.72" in result.stderr
 
 
 def test_bench_catches_no_dwell(copy):
