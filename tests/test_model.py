@@ -164,11 +164,17 @@ def simple_parameters(**changes):
                       coff_txser=0, coff_rxser=0, ron_txser=4.0, ron_rxser=10.0, ron_txsh=7.0, ron_rxsh=3.0)
     for arm in model.ARMS:
         parameters[f"vth_{arm}"] = 0.7
+        # rx_series takes a hundredth of its swing, so it never reaches its top level here
         parameters[f"share_{arm}"] = {"txsh": 0.35, "rxser": 0.01}.get(arm, 1.0)
+        parameters[f"body_n_{arm}"] = 1.2
         parameters[f"tau_ns_{arm}"] = 8.0
         for level in range(model.LEVELS):
             index = model.ARMS.index(arm) * model.LEVELS + level
-            parameters[f"conduction_{index}"] = level / (model.LEVELS - 1)
+            # only tx_shunt conducts below its top level, so it alone loads an off arm's node
+            linear = level / (model.LEVELS - 1)
+            parameters[f"conduction_{index}"] = linear if arm == "txsh" else float(level == model.LEVELS - 1)
+        for level in range(model.DRAIN):
+            parameters[f"drain_{model.ARMS.index(arm) * model.DRAIN + level}"] = 1.0
     parameters.update(changes)
     return parameters
 
@@ -184,32 +190,110 @@ def run_model(tmp_path, parameters):
     return figures, curve
 
 
-def dead_zone(amplitude, hold, g):
-    if amplitude <= hold:
-        return 0.0
-    ratio = hold / amplitude
-    return g * (1 - 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio * ratio)))
+def curve_gain(curve, dbm):
+    row = int(np.argmin(np.abs(curve[:, 0] - dbm)))
+    assert curve[row, 0] == pytest.approx(dbm, abs=1e-6)
+    return curve[row, 1]
+
+
+# mean of |sin|^3 over a cycle
+SIN_CUBED = 4 / (3 * math.pi)
+
+
+def shunt_loaded_gain(dbm):
+    """transmit gain with the off tx_shunt stack on a linear table at tx: the device carries
+    n x^2 / (8 vdd share ron) for x = share v sin, whose fundamental is n share v / (3 pi vdd ron)
+    while n share v / 2 stays below vdd"""
+    a_tx = math.sqrt(100 * 1e-3 * 10 ** (dbm / 10))
+    slope = 1.2 * 0.35 / (3 * math.pi * 1.8 * 7.0)
+    linear = 1 / 50.5 + 1 / (50 + 1.5 + 4.0)
+    injected = 2 * a_tx / 50.5
+    swing = (-linear + math.sqrt(linear ** 2 + 4 * slope * injected)) / (2 * slope)
+    assert 1.2 * 0.35 * swing / 2 < 1.8
+    return 20 * math.log10(swing / (50 + 1.5 + 4.0) * 50 / a_tx)
 
 
 def test_model_loss_and_compression_against_closed_forms(tmp_path):
     figures, curve = run_model(tmp_path, simple_parameters())
 
-    # series channel between two 50 ohm ports, with the straps of both ends
-    assert figures["model_tx_il_db"] == pytest.approx(
-        20 * math.log10((100 + 0.5 + 1.5 + 4.0) / 100), abs=1e-4)
+    # series channels between two 50 ohm ports, with the straps of both ends, and the off
+    # tx_shunt stack at tx in transmit
+    assert figures["model_tx_il_db"] == pytest.approx(-shunt_loaded_gain(-10), abs=1e-4)
     assert figures["model_rx_il_db"] == pytest.approx(
         20 * math.log10((100 + 1.5 + 2.5 + 10.0) / 100), abs=1e-4)
 
-    # the off tx_shunt stack alone clips at tx (rx_series holds 140 V here), a dead zone of 2 vth / share
-    hold = 2 * 0.7 / 0.35
-    dbm, gain = curve[-1]
+    # its conduction grows with the swing
+    for dbm in (12.0, 20.0, 26.0):
+        assert curve_gain(curve, dbm) == pytest.approx(shunt_loaded_gain(dbm), abs=2e-3)
+    assert shunt_loaded_gain(-10) - shunt_loaded_gain(26) > 0.5
+
+    # and the input P1dB is where the closed form has lost 1 dB from its small signal
+    low, high = -10.0, 26.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if shunt_loaded_gain(-10) - shunt_loaded_gain(middle) < 1.0:
+            low = middle
+        else:
+            high = middle
+    assert figures["model_p1db_dbm"] == pytest.approx(low, abs=0.05)
+
+
+def test_on_arm_follows_its_chord_conductance(tmp_path):
+    # tx_series loses half its chord conductance per volt across it, tx_shunt never conducts
+    changes = {f"conduction_{model.LEVELS + level}": float(level == model.LEVELS - 1)
+               for level in range(model.LEVELS)}
+    changes.update({f"drain_{level}": 1 - 0.5 * model.DRAIN_STEP * level for level in range(model.DRAIN)})
+    figures, curve = run_model(tmp_path, simple_parameters(**changes))
+
+    # g = (1 / ron) (1 - 0.5 x |sin|), so its fundamental is (1 / ron) (1 - x 4 / (3 pi))
+    dbm = 20.0
     a_tx = math.sqrt(100 * 1e-3 * 10 ** (dbm / 10))
     low, high = 0.0, 2 * a_tx
     for _ in range(200):
         swing = 0.5 * (low + high)
-        g_clip = dead_zone(swing, hold, 1 / 7.0)
-        solved = 2 * a_tx / (50.5) / (1 / 50.5 + 1 / (50 + 1.5 + 4.0) + g_clip + 1e-12)
+        resistance = 4.0 / (1 - swing * SIN_CUBED)
+        solved = 2 * a_tx * resistance / (50.5 + resistance + 1.5 + 50)
         low, high = (swing, high) if solved > swing else (low, swing)
-    ant = swing / (50 + 1.5 + 4.0) * 50
-    assert gain == pytest.approx(20 * math.log10(ant / a_tx), abs=2e-3)
-    assert figures["model_p1db_dbm"] > 20
+    ant = 2 * a_tx * 50 / (50.5 + resistance + 1.5 + 50)
+    assert curve_gain(curve, dbm) == pytest.approx(20 * math.log10(ant / a_tx), abs=2e-3)
+
+    # a factor of two in the slope would move the gain by 0.03 dB
+    doubled = 2 * a_tx * 50 / (50.5 + 4.0 / (1 - 2 * swing * SIN_CUBED) + 1.5 + 50)
+    assert abs(20 * math.log10(doubled / ant)) > 0.02
+
+
+# body factor and chord conductance
+
+def exponential_table(levels):
+    return np.minimum(1.0, 1e-4 * np.exp(np.asarray(levels) / 0.2))
+
+
+@pytest.mark.parametrize("factor", [1.1, 1.4])
+def test_body_factor_known_answer(factor):
+    levels = np.linspace(0, 1.8, model.LEVELS)
+    table = exponential_table(levels)
+    lifted = exponential_table(levels - factor * model.LIFT)
+    assert model.fit_body_factor("rxser", levels, table, lifted) == pytest.approx(factor, rel=0.02)
+
+
+def test_body_factor_needs_lifted_levels():
+    levels = np.linspace(0, 1.8, model.LEVELS)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        model.fit_body_factor("rxser", levels, exponential_table(levels), np.zeros(model.LEVELS))
+
+
+def test_drain_ratio_known_answer():
+    levels = model.DRAIN_STEP * np.arange(model.DRAIN)
+    current = levels / 4.0 * (1 - 0.3 * levels ** 2)
+    ratio = model.fit_drain("txser", levels, -current)
+    assert ratio == pytest.approx(1 - 0.3 * levels ** 2, abs=1e-6)
+
+
+def test_drain_sweep_must_be_whole_and_falling():
+    levels = model.DRAIN_STEP * np.arange(model.DRAIN)
+    with pytest.raises(MeasureError, match="levels"):
+        model.fit_drain("txser", levels[:-1], levels[:-1] / 4.0)
+    with pytest.raises(MeasureError, match="rises"):
+        model.fit_drain("txser", levels, levels / 4.0 * (1 + 0.3 * levels ** 2))
+    with pytest.raises(MeasureError, match="no current"):
+        model.fit_drain("txser", levels, np.zeros(model.DRAIN))
