@@ -106,17 +106,22 @@ compression-sweep: venv layout core-netlist
 # the datasheet's tables and plots, from the run folders of the last whole signoff run; the model
 # bench may come from a run of its own (DATASHEET_MODEL_RUNS with DATASHEET_MODEL_LABEL), and the
 # plot of compression takes transistor points above 12 dBm from a compression_sweep record run
-# (DATASHEET_POINTS with DATASHEET_POINTS_LABEL)
+# (DATASHEET_POINTS with DATASHEET_POINTS_LABEL), and the transistor P1dB from the folder that
+# make compression-sweep writes (DATASHEET_SWEEP with DATASHEET_SWEEP_LABEL)
 DATASHEET_RUNS ?= build/signoff/gleam_antenna/spec
 DATASHEET_MODEL_RUNS ?=
 DATASHEET_MODEL_LABEL ?=
 DATASHEET_POINTS ?=
 DATASHEET_POINTS_LABEL ?=
+DATASHEET_SWEEP ?=
+DATASHEET_SWEEP_LABEL ?=
 DATASHEET_MODEL = $(if $(DATASHEET_MODEL_RUNS),--model-runs $(DATASHEET_MODEL_RUNS) --model-label "$(DATASHEET_MODEL_LABEL)")
+DATASHEET_TRANSISTOR_P1DB = $(if $(DATASHEET_SWEEP),--sweep $(DATASHEET_SWEEP) --sweep-label "$(DATASHEET_SWEEP_LABEL)")
 DATASHEET_EXTRA_POINTS = $(if $(DATASHEET_POINTS),--points $(DATASHEET_POINTS) --points-label "$(DATASHEET_POINTS_LABEL)")
 
 datasheet: venv
-	$(PYTHON) scripts/datasheet.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL)
+	$(PYTHON) scripts/datasheet.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL) \
+		$(DATASHEET_TRANSISTOR_P1DB)
 
 plots: venv layout
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS) --label "$(RUN_LABEL)" $(DATASHEET_MODEL) $(DATASHEET_EXTRA_POINTS)

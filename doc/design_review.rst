@@ -263,10 +263,8 @@ Drawn core, model and flow as landed
 The landed tree was run as a new user would run it, CI was run on a clean
 clone, a circuit fault was drawn by hand and extracted, the transistor
 compression was swept beyond the project's own points, and the second harmonic
-of the drawn core was traced through its extraction. V1 is fixed in this tree.
-V2 to V11 concern the model, the schematic and the datasheet, and come with
-the work that brings those views into agreement with the drawn core. They are
-not built yet.
+of the drawn core was traced through its extraction. Each finding is fixed in
+this tree or carried as a listed miss with its attempts, as its row says.
 
 .. list-table::
    :header-rows: 1
@@ -299,35 +297,69 @@ not built yet.
      - ``vdd`` left open or at 0 V in the model gives a Tx loss of 14.9 dB
        with no message.
      - high
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - While vdd is unknown, 0 V or outside 1.62 to 1.98 V the outputs are not
+       a number, with one message each time vdd leaves the range.
+     - tests/test_model_inputs.py: test_supply_out_of_range_gives_no_number (0
+       V, unconnected, 1.5 V, 2.1 V, not a number),
+       test_supply_in_range_is_solved, test_supply_leaving_and_returning; each
+       failed on commit f7a4a3c (doc/records.md, Model inputs).
    * - V3
      - The model's parameter file check counts lines only, so a repeated
        name or a suffixed one is taken.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - The file is read against a list of the expected names, each with a
+       flag, so a name given twice, missing, unknown or with a suffix stops
+       the run with its name.
+     - tests/test_model_inputs.py: test_parameter_file_refused (ron_repeated,
+       conduction_suffixed, ron_suffixed, name_missing, name_unknown) and
+       test_parameter_file_of_measure_model_loads.
    * - V4
      - With ``rst_n`` low from time 0, or ``tx_en`` unknown at reset
        release, the model's outputs stay unknown.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - The model's wrapper hands the sequencer a copy of rst_n that starts
+       unknown, so a reset held from time 0 acts, and the sequencer's make
+       step holds isolate while its sample of tx_en is unknown, equivalent to
+       the old make for known inputs.
+     - tests/test_model_inputs.py:
+       test_reset_low_from_time_zero_holds_isolate,
+       test_mode_unknown_at_release_then_known,
+       test_guarded_make_equals_the_plain_make,
+       test_equivalence_proof_finds_a_swapped_make; seq_bench and function at
+       tt met on the new sequencer (doc/records.md, Model inputs).
    * - V5
      - The model's compression law is a dead zone, with no compression below
        about 22 dBm and too much above, and its isolation is 1.5 dB better
        than the transistors' at tt.
      - high
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - The dead zone is replaced by the charge-sheet integral of each off
+       arm's fitted table with its share and a fitted body factor, and on arms
+       follow their fitted chord conductance. The node admittances now return
+       through the vss strap, which was the isolation gap (44.00 against 44.11
+       dB at tt). The row model_compression_20 holds the model within 0.1 dB
+       of the transistors at 20 dBm and is met at tt, ss_hot and ss_cold; it
+       is missed at ff_hot after three attempts and stays listed in
+       signoff/pending.
+     - The model bench at every corner in signoff run (model_compression_20,
+       model_tx_il, model_rx_il); tests/test_model.py against closed forms of
+       both laws and of the body factor and chord fits; make compression-sweep
+       and the model against it in doc/records.md.
    * - V6
      - The deep n-wells couple to substrate through 33 to 185 fF, so their
        100 kohm returns do not keep them off AC ground, and the schematic,
        which has no well capacitance, gives a second harmonic 13 dB better
        than the drawn core's.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - The claim is corrected in cells/switch_core.spice and
+       doc/design_notes.md, and the datasheet says that the harmonics depend
+       on the substrate resistance under the wells. One design attempt (kit
+       capacitors from the RF nodes to the wells) lowered the second harmonic
+       by 6.7 to 8.5 dB but cost 0.051 to 0.057 dB of loss and 1.04 dB of
+       isolation, so it was not kept; a hand estimate showed no capacitor size
+       meets both bars, so no second or third was drawn.
+     - make harmonics before and with the attempt at four corners, tx_sparams
+       and rx_sparams at tt and ss_hot, signoff run of switch_core with the
+       attempt (doc/records.md, Deep n-well attempts).
    * - V7
      - The datasheet omits a stopped clock, a short ``tx_en`` pulse, the
        model's ``vdd`` against its fit and the Touchstone port order.
@@ -344,20 +376,31 @@ not built yet.
      - The schematic's switch devices leave the gate edges out of ``pd`` and
        ``ps``, so their sidewall junctions are lost.
      - low
-     - Comes with the views' agreement. Not built yet. The drawn driver's
-       schematic gives ``pd`` and ``ps`` as Magic writes them.
-     - Not built yet for the switch devices.
+     - Every switch device of the arm cells gives pd and ps as Magic writes
+       them, gate edges included, and benches/device.sp uses the same formula.
+     - tests/test_arm_junctions.py against the extraction; signoff run of
+       switch_core (LVS matched) and device at four corners (doc/records.md,
+       Junction perimeters of the schematic; doc/design_notes.md).
    * - V10
      - The datasheet gives no transistor P1dB.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - make compression-sweep runs the drawn core at 12 to 26 dBm at four
+       corners and writes each corner's curve and input P1dB, which the
+       datasheet gives beside the model's.
+     - The sweep of 2026-12-23 23:16 UTC in doc/records.md (P1dB 24.48, 24.53,
+       24.48, 24.02 dBm); tests/test_compression_sweep.py and
+       tests/test_datasheet.py.
    * - V11
      - No bench prints the peak terminal voltages of the switch devices, and
        the on ``tx_series`` gate reaches 2.06 V at ff_hot and 12 dBm.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - compression prints the largest |Vgs|, |Vgd| and |Vds| of every switch
+       device at 12 dBm, the on arms included, and the datasheet gives them
+       against the kit's operating voltage, with the drives and corners where
+       they pass it.
+     - compression at every corner in signoff run;
+       tests/test_measure_compression.py for the stress figures;
+       doc/datasheet.md, Device stress.
 
 Hard macro and high-power plan
 ------------------------------

@@ -60,8 +60,11 @@ MODEL_PAIRS = (
     ("model_rx_il_db", "transistor_rx_il_db", "Rx-mode insertion loss, ant to rx", "dB"),
     ("model_iso_ant_rx_db", "transistor_iso_ant_rx_db", "antenna-to-Rx isolation in Tx mode", "dB"),
     ("model_compression_12dbm_db", None, "Tx-mode gain compression at 12 dBm available input", "dB"),
+    ("model_compression_20dbm_db", "transistor_compression_20dbm_db",
+     "Tx-mode gain compression at 20 dBm available input", "dB"),
     ("p1db_dbm", None, "Tx input P1dB", "dBm"),
 )
+SWEEP_P1DB = re.compile(r"^input P1dB: (?:(\S+) dBm|((?:above|below) \S+ dBm))$")
 
 
 class DatasheetError(Exception):
@@ -175,6 +178,17 @@ def spread(by_corner):
     return number(min(values)), number(by_corner.get(TYPICAL)), number(max(values))
 
 
+# a corner whose sweep never lost 1 dB stands above the others
+def p1db_spread(by_corner):
+    reached = {corner: value for corner, value in by_corner.items() if not isinstance(value, str)}
+    beyond = [value for value in by_corner.values() if isinstance(value, str)]
+    low = number(min(reached.values())) if reached else beyond[0]
+    typical = by_corner.get(TYPICAL)
+    typical = typical if isinstance(typical, str) else number(typical)
+    high = beyond[0] if beyond else number(max(reached.values()))
+    return low, typical, high
+
+
 # mismatch samples run at the typical corner unless the row names others
 def expected(spec, corners):
     return spec.get("corners", [TYPICAL] if "samples" in spec else corners)
@@ -264,7 +278,28 @@ def return_losses(runs, corners, label):
     return lines
 
 
-def model_figures(specs, runs, model_runs, values, corners, label, model_label):
+def sweep_p1db(sweep, corners):
+    """the transistor input P1dB of each corner from the compression sweep's files"""
+    found = {}
+    for corner in corners:
+        path = os.path.join(sweep, f"compression_{corner}.txt")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path} does not exist")
+        lines = [SWEEP_P1DB.match(line.strip()) for line in Path(path).read_text().splitlines()]
+        lines = [line for line in lines if line]
+        if len(lines) != 1:
+            raise DatasheetError(f"{path} gives {len(lines)} input P1dB lines, not one")
+        if lines[0].group(2):
+            found[corner] = lines[0].group(2)
+        else:
+            try:
+                found[corner] = float(lines[0].group(1))
+            except ValueError:
+                raise DatasheetError(f"{path}: cannot read {lines[0].group(0)!r}")
+    return found
+
+
+def model_figures(specs, runs, model_runs, values, corners, label, model_label, sweep=None, sweep_label=None):
     names = [pair[0] for pair in MODEL_PAIRS] + [pair[1] for pair in MODEL_PAIRS if pair[1]]
     logs = {corner: read_log(os.path.join(model_runs, MODEL_BENCH, corner, "command.log"), names)
             for corner in corners}
@@ -283,8 +318,12 @@ def model_figures(specs, runs, model_runs, values, corners, label, model_label):
              f"on the {source} at each corner and runs it in Icarus at 2.45 GHz. The transistor figures "
              "of loss and isolation come from the same bench's AC simulation of the core with its straps "
              "and its control pins on 200 ohm, and the transistor compression from the transient of row "
-             f"`{COMPRESSION_ROW}` of the {label} ({transient_source}). "
-             "No transistor P1dB is simulated. Typ is the figure at "
+             f"`{COMPRESSION_ROW}` of the {label} ({transient_source}) at 12 dBm and from the model "
+             "bench's own transient of the same core at 20 dBm. "
+             + (f"The transistor P1dB comes from the compression sweep of the {sweep_label}, the drawn "
+                "core driven at 12 to 26 dBm. " if sweep else
+                "This run holds no transistor P1dB, which `make compression-sweep` gives. ")
+             + "Typ is the figure at "
              f"{TYPICAL}, min and max are over {', '.join(corners)}.", "",
              "| figure | unit | model min | model typ | model max | transistors min | transistors typ "
              "| transistors max |", "|---|---|---|---|---|---|---|---|"]
@@ -294,8 +333,10 @@ def model_figures(specs, runs, model_runs, values, corners, label, model_label):
             theirs = spread({corner: logs[corner][transistor] for corner in corners})
         elif model == "model_compression_12dbm_db":
             theirs = spread({corner: transient[corner][0] for corner in corners})
+        elif sweep:
+            theirs = p1db_spread(sweep_p1db(sweep, corners))
         else:
-            theirs = ("not simulated", "", "")
+            theirs = ("not in this run", "", "")
         lines.append(f"| {words} | {unit} | {' | '.join(mine)} | {' | '.join(theirs)} |")
     return lines
 
@@ -318,6 +359,8 @@ def main(argv=None):
     parser.add_argument("--label", required=True, help="the run, as the tables name it")
     parser.add_argument("--model-runs", help="spec folder of another run that holds the model bench")
     parser.add_argument("--model-label", help="that run, as the tables name it")
+    parser.add_argument("--sweep", help="folder of make compression-sweep, for the transistor P1dB")
+    parser.add_argument("--sweep-label", help="that sweep's run, as the tables name it")
     parser.add_argument("--config", default="signoff/gleam_antenna.toml")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
@@ -325,6 +368,8 @@ def main(argv=None):
     try:
         if bool(args.model_runs) != bool(args.model_label):
             raise DatasheetError("--model-runs and --model-label go together")
+        if bool(args.sweep) != bool(args.sweep_label):
+            raise DatasheetError("--sweep and --sweep-label go together")
         specs, corners = read_config(args.config)
         if not specs or not corners:
             raise DatasheetError(f"{args.config} names no rows or no corners")
@@ -344,7 +389,8 @@ def main(argv=None):
             "electrical": electrical(specs, corners, args.runs, values, model_runs, model_values,
                                      args.label, model_label),
             "return loss": return_losses(args.runs, corners, args.label),
-            "model": model_figures(specs, args.runs, model_runs, values, corners, args.label, model_label),
+            "model": model_figures(specs, args.runs, model_runs, values, corners, args.label, model_label,
+                                   args.sweep, args.sweep_label),
         }
         datasheet = Path(args.datasheet)
         datasheet.write_text(replace_sections(datasheet.read_text(), sections))

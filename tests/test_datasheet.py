@@ -72,7 +72,30 @@ def test_model_against_transistors(case):
                                                             "0.636"]
     assert cells(text, "| antenna-to-Rx isolation")[2:8] == ["42.3", "45.6", "45.6", "41.2", "44.1", "44.1"]
     assert cells(text, "| Tx-mode gain compression")[2:8] == ["0", "0", "0.002", "0.011", "0.011", "0.018"]
-    assert cells(text, "| Tx input P1dB")[2:6] == ["23.9", "24.1", "24.1", "not simulated"]
+    assert cells(text, "| Tx-mode gain compression at 20")[2:8] == ["0.052", "0.052", "0.094", "0.105", "0.108",
+                                                                    "0.108"]
+    assert cells(text, "| Tx input P1dB")[2:6] == ["23.9", "24.1", "24.1", "not in this run"]
+
+
+def test_transistor_p1db_from_the_sweep(case):
+    result, text = run(case, "--sweep", str(case / "sweep"), "--sweep-label", "sweep of test")
+    assert result.returncode == 0, result.stderr
+    assert cells(text, "| Tx input P1dB")[5:8] == ["24.48", "24.48", "above 26 dBm"]
+    assert "compression sweep of the sweep of test" in text
+
+
+def test_sweep_must_give_one_p1db_a_corner(case):
+    (case / "sweep" / "compression_ss_hot.txt").unlink()
+    result, _ = run(case, "--sweep", str(case / "sweep"), "--sweep-label", "sweep of test")
+    assert result.returncode != 0 and "compression_ss_hot.txt does not exist" in result.stderr
+    shutil.copytree(CASE / "sweep", case / "garbled")
+    path = case / "garbled" / "compression_tt.txt"
+    path.write_text(path.read_text().replace("input P1dB: 24.48 dBm", "input P1dB: 24.4x dBm"))
+    result, _ = run(case, "--sweep", str(case / "garbled"), "--sweep-label", "sweep of test")
+    assert result.returncode != 0 and "cannot read" in result.stderr
+    path.write_text(path.read_text() + "input P1dB: 25.00 dBm\n")
+    result, _ = run(case, "--sweep", str(case / "garbled"), "--sweep-label", "sweep of test")
+    assert result.returncode != 0 and "not one" in result.stderr
 
 
 def test_figures_in_the_other_order(case):

@@ -199,7 +199,7 @@ At ss_hot and ss_cold no figure reaches 1.8 V. At 20 dBm (`make compression-swee
 | `tx_en`, `clk`, `rst_n` | logic | input | as on the IP |
 | `vdd` | real | input | supply (V) |
 
-The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns, and an off arm clips once the swing across it passes twice its threshold over its stack share.
+The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns. Under a swing an off arm conducts as the integral of its fitted conduction over its channel, with its gate and body at the mean of its drain and source, and an on arm follows its fitted chord conductance, both taken at the fundamental. The model holds no term for the body junctions of the off devices, which conduct at the hot corners above about 20 dBm, so it compresses less than the transistors there.
 
 The model starts with the fit of the typical corner. `+gleam_params=FILE` loads the fit of another corner, a file of name and value pairs that the model bench writes as `model.params` in each corner's run folder (`build/signoff/gleam_antenna/spec/model/CORNER/model.params` after a whole run, or under `build/signoff/gleam_antenna.model_sweep` after `make model-sweep`). The file must give every expected name exactly once, in any order, and the model stops with a message that names a name given twice, missing or not known.
 

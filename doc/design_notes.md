@@ -124,9 +124,14 @@ In silicon the well's capacitance reaches the substrate taps through the substra
 
 ## Switch model
 
-`model/gleam_antenna.sv` is the real-number model of the IP. Its top, `gleam_antenna`, has the IP's ports with `tx`, `ant`, `ant_out` and `rx` as wave amplitudes in volts peak on 50 ohm, and holds the sequencer (`rtl/seq.sv`) and `gleam_antenna_core`, the arms at 2.45 GHz. Each node (`tx`, `ant`, `rx`) has an admittance to ground g + jwc, which is the off shunt arm there with the series arms' share. A series arm is its off capacitance in parallel with its channel a/Ron, and a shunt arm adds a/(Ron + Rvss) at its node, where a is the arm's conduction from 0 (off) to 1 (on) and Rvss the ground strap. The straps of `cells/core_straps.spice` sit in series with the ports. Loss and isolation follow from the nodal equations of the three nodes between 50 ohm ports.
+`model/gleam_antenna.sv` is the real-number model of the IP. Its top, `gleam_antenna`, has the IP's ports with `tx`, `ant`, `ant_out` and `rx` as wave amplitudes in volts peak on 50 ohm, and holds the sequencer (`rtl/seq.sv`) and `gleam_antenna_core`, the arms at 2.45 GHz. Each node (`tx`, `ant`, `rx`) has an admittance g + jwc to the core's `vss`, which is the off shunt arm there with the series arms' share. A series arm is its off capacitance in parallel with its channel, and a shunt arm is its channel from its node to `vss`. The straps of `cells/core_straps.spice` sit in series with the ports, and `vss` returns to ground through its own strap, which carries the nodes' admittances as well as the shunt channels. Loss and isolation follow from the nodal equations of the four nodes between 50 ohm ports.
 
-Each gate follows its driver with a first-order time constant, and a follows the gate voltage through a table of 19 levels. An off arm starts to conduct once the swing across it passes its hold swing 2 Vth / s, where s is the largest share of the swing across one of its devices, because the floating gate of a device sits at the mean of its drain and source. Above the hold swing the arm is a dead zone of slope 1/Ron, taken at the fundamental by its describing function, and the swing and the clip conductance are solved together by bisection. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved. At time 0 the gates start at the levels that their enables hold, as from an operating point, and afterwards they follow `vdd` whenever it is a number.
+Each gate follows its driver with a first-order time constant, and the conduction a of an arm, from 0 (off) to 1 (on), follows the gate voltage through a table of 19 levels. Under a swing the channel is taken at the fundamental over the RF cycle, by the midpoint rule at 16 points of a quarter cycle:
+
+- An arm driven off follows the charge-sheet integral of its table. The gate and the floating body of a device sit at the mean of its drain and source, so a point of its channel at v from that mean conducts as the table at the gate level minus n v, where n is the body factor. A device that takes the share s of the arm's swing x carries (A(g + n s x / 2) - A(g - n s x / 2)) / (n s Ron), where A is the table integrated over gate voltage and g the gate level.
+- An arm driven on follows its chord conductance, the current over the level across it, measured with the gate at `vdd` above the mean of the two ends. Its channel resistance rises with the swing through velocity saturation, which the gate table cannot hold (10% at 0.23 V across `tx_series`, the swing at 20 dBm).
+
+At a small swing both give a/Ron. Each arm's conductance is solved against the swing that it leaves, by plain steps and then regula falsi with the other arms held, and the arms are swept until none moves by more than a part in 1e6. While every arm stays within 0.2% of a/Ron the network is solved once, which keeps the sequencer's bench as quick as it was. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved. At time 0 the gates start at the levels that their enables hold, as from an operating point, and afterwards they follow `vdd` whenever it is a number.
 
 The outputs are not a number while an enable is unknown or `vdd` lies outside 1.62 to 1.98 V, which also catches an unconnected `vdd` (0 V in Icarus). The model prints one message each time `vdd` leaves the range and one warning when `vdd` differs from the loaded `vdd_fit` by more than 1 mV, because the conduction tables are read at the gate level over `vdd_fit`. The parameter file is checked against a list of the expected names, each with a flag that it has been given. A name given twice, a name not on the list and a name never given each stop the run with that name, so a name with a suffix (`conduction_18x`) is refused rather than read as its stem.
 
@@ -142,6 +147,10 @@ The `model` bench (`measure/model.py`) fits the parameters at each corner from t
 | conduction table, Vth | one arm's control at 19 levels from 0 to `vdd`, 2.45 GHz | conduction normalised to its on value; Vth by linear extrapolation at the steepest rise |
 | share s of each stack | every arm off, the stack's driven end alone, AC at 2.45 GHz | largest device voltage over the voltage across the stack |
 | gate time constant | the arm on, control source swept from 100 kHz to 10 GHz | first-order fit of each gate's response where it is above 0.3, the largest gate of the arm |
+| body factor n | each series arm's table again with both its ends 0.2 V above the bodies, which stay on their resistors to `vss` | the gate level that the lift costs at equal conduction, over 0.2 V, the median over the levels whose lifted conduction lies between 0.001 and 0.3 |
+| chord conductance of an on arm | each series arm on, its near end raised in DC steps of 0.05 V to 0.6 V, its gate at `vdd` above the mean of its ends | current over level, normalised to its value at no level (Richardson from the first two steps) |
+
+Each shunt arm takes the body factor and the chord of the series arm built of its own devices (`tx_shunt` from `rx_series`, `rx_shunt` from `tx_series`). With the bodies on their resistors the fit cannot lift a body to the mean of its channel, so the body factor is read with the channel lifted instead, which the charge-sheet picture makes the same thing. Read with the channel 0.2 V below the bodies (forward), n is 1.15 at tt against 1.24 above them, and the model then compresses less at every corner (`doc/records.md`). The fit measures no junction of a floating body, so the model holds no term for the body junctions that forward-bias at high drive.
 
 The off series stack's through admittance has a small negative real part (-0.015 mS in `rx_series`, against 1.3 mS at 2.45 GHz), because its inner nodes lose to ground. A negative conductance is not a physical parameter, so the model's off series arm is a capacitance alone and the difference counts in the residual. The bench stops when a fitted parameter is not positive, when the model misses any s-parameter of a fit state by more than 0.01, when a gate misses its first-order fit by more than 0.05, or when a conduction table falls by more than 0.001 between levels. The on series arm's change of its nodes' admittance (0.02 mS at `ant`) and the direct coupling of `tx` and `rx` (0.13 fF) are left out.
 

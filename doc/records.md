@@ -4,7 +4,7 @@ The figures of the first sections come from the drawn core, extracted by Magic w
 
 ## Full sign-off run with the drawn drivers, 2026-12-23
 
-The commits named in the runs of the drawn drivers, the macro and the drawn body fault (8d2c243, fe5f1a1, e9c9e7a, 0affc98) belong to a history that never reached the project's main line. Their sources were committed again unchanged as commits 2c0ac41 to 7c84f26, and the CI run of 7c84f26 below is the one of that tree.
+The commits named in the runs of the drawn drivers, the macro and the drawn body fault (8d2c243, fe5f1a1, e9c9e7a, 0affc98) belong to a history that never reached the project's main line. Their sources were committed again unchanged as commits 2c0ac41 to 7c84f26, and the CI run of f7a4a3c below is the one of that tree.
 
 `signoff run signoff/gleam_antenna.toml` on 8 cores, started 20:01 UTC on the tree of commit fe5f1a1 with the drivers simulated from Magic's extraction of `layout/ctrl_driver.tcl` and the core from its merged extraction, took about 1500 s: `spec` 725 s and `faults` 775 s, part of the second while `make test` ran beside it. Its verdict was SIGNOFF OPEN, with one item open, the listed miss `tx_shunt_body_to_vss`. Every row passed (26 of 26 items). The README's results table, the datasheet's tables and the plots of loss, return loss and turnaround are written from this run (`make readme datasheet`, `scripts/datasheet_plots.py`). The plot of compression keeps the runs that its title names.
 
@@ -24,6 +24,10 @@ Against the run of 14:56 UTC, with the drivers' schematics and their 10 fF wire 
 | `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught, a listed miss: the schematic-only patch no longer matches the drawn core, so every run gave no value |
 
 Each `compression` run took 200 to 245 s, each `function` run about 260 s and each `turnaround` run 140 to 190 s, from deck written to log closed, against about 180, 160 and 100 s in the run of 08:00 UTC below.
+
+### CI run of commit f7a4a3c
+
+`.ci/run` on a clean clone of commit f7a4a3c (the macro's sources and these records), with `../shared` beside it, an empty `HOME` and `CI=true`, started 22:40 UTC on 8 cores and ended with exit status 0 in 1888 s (31 min 28 s, 105 CPU-minutes): 298 tests passed in 181 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 801 s, 26 of 26 items, `faults` 864 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. Other simulations ran beside it for most of its length (model benches, a sequencer bench and the tests of other working trees), so its length is over the 30 minutes that CI aims at and stands for no CI length; the CI run at the end of these records does.
 
 ### CI run of commit 0affc98
 
@@ -183,7 +187,7 @@ Both hold the gain within 0.0005 dB of the 40 ns run. The 40 ns records, read as
 | ss_cold | 0.000 | 0.0124 | not read | not run | 1.235 | 24.64 |
 | ff_hot | 0.000 | 0.0132 | 0.000 / 0.000 / 1.25 | 0.030 / 0.190 / 0.990 | 1.959 | 23.65 |
 
-The model's dead zone gives no compression below its hold swing, about 20 dBm, where the transistors already lose 0.1 to 0.2 dB as the off stacks begin to conduct. Above it the model compresses faster, and at 24 dBm it reads 0.12 dB (tt) and 0.26 dB (ff_hot) more than the transistors, so the transistors' input P1dB lies a few tenths of a dB above the model's, which is the more pessimistic of the two there. The model's figures at 24 dBm are read from its curve in `build/model`.
+The model's dead zone gives no compression below its hold swing, about 20 dBm, where the transistors already lose 0.1 to 0.2 dB as the off stacks begin to conduct. Above it the model compresses faster, and at 24 dBm it reads 0.12 dB (tt) and 0.26 dB (ff_hot) more than the transistors, The transistors' input P1dB, from the sweep of 23:16 UTC below (`make compression-sweep`), is 24.48, 24.53, 24.48 and 24.02 dBm at tt, ss_hot, ss_cold and ff_hot, against the dead zone's 24.08, 23.97, 24.64 and 23.65 dBm, so the dead zone was 0.40, 0.56 and 0.37 dB low at tt, ss_hot and ff_hot and 0.16 dB high at ss_cold. The model's figures at 24 dBm are read from its curve in `build/model`.
 
 ### The planted balancing-capacitor fault
 
