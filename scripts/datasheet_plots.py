@@ -24,7 +24,7 @@ import model_sweep
 
 TONE = 2.45e9
 BAND = (2.40e9, 2.50e9)
-POINTS_DBM = (16, 20, 24)
+POINTS_DBM = (16, 20, 22, 23, 24, 25, 26)
 POINTS_BENCH = "compression_sweep"
 COMPRESSION_ROW = "compression"
 DPI = 90
@@ -139,7 +139,7 @@ def transient_points(runs, corners):
 
 
 def record_points(folder, corners):
-    """transistor compression at 16, 20 and 24 dBm at each corner that the record run holds"""
+    """transistor compression at the drives of POINTS_DBM at each corner that the record run holds"""
     names = [f"compression_{dbm}dbm_db" for dbm in POINTS_DBM]
     points = {}
     for corner in corners:
@@ -171,7 +171,7 @@ def compression(runs, model_runs, corners, out, label, model_label, points_folde
         if corner in recorded:
             axis.plot(POINTS_DBM, recorded[corner], "s", color=f"C{number}", markersize=4)
     axis.set(xlabel="available input power at tx (dBm)", ylabel="Tx-mode gain compression (dB)",
-             xlim=(0, 25))
+             xlim=(0, 26))
     axis.legend(fontsize=7)
     lines = [f"lines: model fitted on the {model_netlist}, {model_label}",
              f"circles: transistor transient at 12 dBm, {transient_netlist}, {label}"]

@@ -19,7 +19,7 @@ def case(tmp_path):
 
 
 def test_record_points_of_the_corners_run(case):
-    assert datasheet_plots.record_points(case / "points", CORNERS) == {"tt": [0.05, 0.2, 0.9]}
+    assert datasheet_plots.record_points(case / "points", CORNERS) == {"tt": [0.05, 0.2, 0.4, 0.6, 0.9, 1.2, 1.6]}
 
 
 def test_record_point_missing_or_garbled_fails(case):

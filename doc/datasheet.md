@@ -155,12 +155,14 @@ Each mode change puts a short peak on the RF ports where an arm's gate turns ove
 
 The transistors' transmit compression was swept from 12 to 26 dBm available at `tx` in `make compression-sweep` of 2026-12-23 23:16 UTC, on the extracted core (`doc/records.md`). Compression is taken against the gain at -10 dBm, and the input P1dB is interpolated between the two drives on either side of 1 dB.
 
-| corner | compression at 20 dBm (dB) | compression at 24 dBm (dB) | input P1dB (dBm) |
-|---|---|---|---|
-| tt | 0.107 | 0.834 | 24.48 |
-| ss_hot | 0.106 | 0.805 | 24.53 |
-| ss_cold | 0.064 | 0.823 | 24.48 |
-| ff_hot | 0.188 | 0.993 | 24.02 |
+| corner | compression at 20 dBm (dB) | compression at 24 dBm (dB) | input P1dB (dBm) | model input P1dB (dBm) |
+|---|---|---|---|---|
+| tt | 0.107 | 0.834 | 24.48 | 24.53 |
+| ss_hot | 0.106 | 0.805 | 24.53 | 24.51 |
+| ss_cold | 0.064 | 0.823 | 24.48 | 24.85 |
+| ff_hot | 0.188 | 0.993 | 24.02 | 24.80 |
+
+The model's input P1dB comes from the model bench of the signoff run of 2026-12-24 00:06 UTC, fitted on the same extracted core. It is within 0.05 dB of the transistors' at tt and ss_hot and above it by 0.37 dB at ss_cold and 0.78 dB at ff_hot, where the off devices' body junctions, which the model leaves out, conduct above about 20 dBm.
 
 ### Device stress
 
@@ -221,11 +223,11 @@ The model's figures come from the model bench of the signoff run of 2026-12-23 2
 
 <!-- end of model -->
 
-The model clips an off arm only once the swing across it passes its hold swing, so it gives no compression at 12 dBm, where the transistor transient shows a small one.
+Up to 16 dBm the model's compression is within 0.007 dB of the transistors' at every corner. Above it the model compresses less, by up to 0.11 dB at 20 dBm and 0.23 dB at 22 dBm at ff_hot, so it is the optimistic view of the two at high drive, most at the hot corners (`doc/records.md`).
 
 ![compression of the model](compression.png)
 
-The plot shows the model's gain compression against the available power at `tx` from 0 to 25 dBm at each corner, with the transistor points that its title names.
+The plot shows the model's gain compression against the available power at `tx` from 0 to 25 dBm at each corner, with the transistor points of the sweep to 26 dBm that its title names.
 
 ## Touchstone files
 

@@ -156,16 +156,16 @@ The off series stack's through admittance has a small negative real part (-0.015
 
 The rows `stack_share_txsh` and `stack_share_rxser` read the shares from the `stack_share` bench (`benches/stack_share.sp`), an AC deck of the same core in the same state with the same probes, which needs no fit. A core that the fit refuses, such as one with a stacked device's body on `vss`, therefore still gives those rows a value. At tt the two benches agree to nine digits.
 
-The fits of the `make model-sweep` run of 2026-12-23 12:08 UTC (`signoff sim signoff/gleam_antenna.toml model`, the extracted core at each corner) are below. The model's loss stays within 0.006 dB of the transistors in transmit and 0.026 dB in receive, and its worst s-parameter residual over the fit states is 0.0041.
+The fits of the model bench in `signoff run signoff/gleam_antenna.toml` of 2026-12-24 00:06 UTC (the extracted core at each corner) are below. The model's loss stays within 0.007 dB of the transistors in transmit and 0.023 dB in receive, its isolation within 0.11 dB, and its worst s-parameter residual over the fit states is 0.0041. The chord of `tx_series` is its conductance at 0.2 V across it over its small-signal value.
 
-| corner | Ron `tx_shunt` (ohm) | Vth (V) | share `tx_shunt` | hold swing at `tx` (V) | gate time constant `tx_shunt` (ns) | input P1dB (dBm) |
-|---|---|---|---|---|---|---|
-| tt | 7.58 | 0.720 | 0.343 | 4.20 | 8.5 | 24.1 |
-| ss_hot | 10.6 | 0.708 | 0.349 | 4.05 | 9.5 | 24.0 |
-| ss_cold | 7.54 | 0.775 | 0.350 | 4.44 | 9.1 | 24.6 |
-| ff_hot | 9.20 | 0.682 | 0.340 | 4.01 | 7.9 | 23.7 |
+| corner | Ron `tx_shunt` (ohm) | Vth (V) | share `tx_shunt` | body factor n | chord of `tx_series` at 0.2 V | gate time constant `tx_shunt` (ns) | input P1dB (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.58 | 0.720 | 0.343 | 1.239 | 0.916 | 8.5 | 24.53 |
+| ss_hot | 10.6 | 0.708 | 0.349 | 1.228 | 0.921 | 9.5 | 24.51 |
+| ss_cold | 7.54 | 0.775 | 0.350 | 1.228 | 0.902 | 9.1 | 24.85 |
+| ff_hot | 9.20 | 0.682 | 0.340 | 1.173 | 0.926 | 7.9 | 24.80 |
 
-The threshold comes from the conduction of an arm with its body at 0 V. Under a large swing the floating body of an off device rises toward the mean of its drain and source, which lowers its threshold (`body_follow_txsh` reads up to 0.29 V), so the transistors can start to compress at a lower drive than the model. `doc/records.md` compares the model's curve with transistor points above 12 dBm.
+`doc/records.md` holds the model against the transistor sweep at every corner. Up to 16 dBm the two agree within 0.007 dB. At 20 and 22 dBm the model compresses less than the transistors, most at ff_hot, where the off devices' body junctions conduct.
 
 ## Sequencer
 

@@ -174,6 +174,35 @@ The small-signal run of `compression` at -10 dBm lasted 40 ns, although only its
 
 Both hold the gain within 0.0005 dB of the 40 ns run. The 40 ns records, read as if they had ended early, gave the gain within 0.0002 dB of the 40 ns figure for every length from 40 ns down to 8.17 ns, the shortest that holds 20 cycles. `compression` and `benches/compression_sweep.sp` now run 8.5 ns, which keeps the window 0.8 of a cycle clear of the source's start for 0.33 ns more. Each `compression` run saves about 70 s, which is about 16 CPU-minutes over the 14 runs of the `spec` check, and the faulted runs of `compression` save as much each. The gain at -10 dBm printed by the runs above with 8.5 ns is -0.502777 dB at tt and -0.566362 dB at ff_hot.
 
+## Switch model: its compression law against the transistors, 2026-12-24
+
+The model's dead zone was replaced by the charge-sheet law of `doc/design_notes.md`. Three attempts on the law were run with `signoff sim signoff/gleam_antenna.toml model` on the extracted core, each bench fitting the model and running the drawn core with its straps in transmit at -10 and 20 dBm in a transient of its own (`compression_20_delta_db`, the model's compression minus the transistors', row `model_compression_20`, within 0.1 dB).
+
+| attempt | law | started (UTC, 2026-12-23) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | off arms by the charge-sheet integral, body factor read with the channel 0.2 V above the bodies (n = 1.24 at tt); on arms by their gate table | 23:03 (tt), 23:11 | -0.083 | -0.061 | -0.052 | -0.157 |
+| 2 | as 1, body factor read with the channel 0.2 V below the bodies (n = 1.15 at tt); on arms by their chord conductance | 23:15 (tt, ff_hot), 23:32 | -0.068 | -0.020 | -0.023 | -0.123 |
+| 3 | as 1, on arms by their chord conductance | 23:32 | -0.056 | -0.011 | -0.021 | -0.118 |
+
+The figures are `compression_20_delta_db` in dB, against transistor compressions of 0.108, 0.105, 0.063 and 0.192 dB at 20 dBm. Attempt 3 is built. Its miss at ff_hot was traced with the `compression` deck driven at 20 dBm (a copy of the bench, run at tt, ff_hot and ss_cold from about 23:16 UTC, not a recorded bench): the off devices' bodies stand up to 0.62, 0.55 and 0.64 V forward of their lower terminal, and at 85 C those junctions conduct, which the fit does not measure. The on `tx_series` channel was traced with a DC sweep of the core alone at each corner (by hand at 23:10 to 23:12 UTC, its near end raised to 0.5 V with the gate at `vdd` above the mean of its ends): its resistance at the fundamental is 8 to 10% above its small-signal value at the 0.2 to 0.25 V that it carries at 20 dBm, which is why attempts 2 and 3 fit the chord conductance. The row stays listed in `signoff/pending` with the figures of the run below.
+
+### The model against the transistor sweep
+
+The model bench of `signoff run signoff/gleam_antenna.toml` started 00:06 UTC on 2026-12-24 (the tree of commit 4c85eff), on the extracted core, printed the curve of each corner (`model_sweep.txt`, every 0.1 dB), read here at the drives of the transistor sweep of 23:16 UTC above. Compression is against each one's own gain at -10 dBm, model / transistors in dB:
+
+| corner | 12 dBm | 16 dBm | 20 dBm | 22 dBm | 24 dBm | input P1dB (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 0.008 / 0.011 | 0.017 / 0.019 | 0.052 / 0.107 | 0.241 / 0.348 | 0.798 / 0.834 | 24.53 / 24.48 |
+| ss_hot | 0.017 / 0.018 | 0.034 / 0.033 | 0.094 / 0.106 | 0.296 / 0.310 | 0.827 / 0.805 | 24.51 / 24.53 |
+| ss_cold | 0.009 / 0.012 | 0.019 / 0.022 | 0.042 / 0.064 | 0.152 / 0.295 | 0.656 / 0.823 | 24.85 / 24.48 |
+| ff_hot | 0.012 / 0.013 | 0.023 / 0.030 | 0.074 / 0.188 | 0.250 / 0.478 | 0.726 / 0.993 | 24.80 / 24.02 |
+
+Up to 16 dBm the model is within 0.007 dB of the transistors at every corner. At 20 and 22 dBm it compresses less, by up to 0.11 and 0.23 dB at ff_hot. Its input P1dB is within 0.05 dB of the transistors' at tt and ss_hot, and 0.37 dB (ss_cold) and 0.78 dB (ff_hot) above it, so at those two corners the model is the optimistic one. No parameter of the model is taken from the sweep.
+
+### Isolation
+
+The model read 45.61 dB of isolation at tt where the transistors read 44.06 dB, because its node admittances went to an ideal ground, while in the core they return through the `vss` strap (0.359 ohm) together with the `rx_shunt` channel. The displacement current of `tx` and `ant` into that strap lifts the core's `vss` (by about 1 mV per volt at `ant`, estimated by hand from the fitted capacitances), which reaches `rx` through the on `rx_shunt`. The reference deck of the model bench of the run below with the strap shorted read 46.31 dB at tt, against 44.11 dB as it stands (run by hand with that run's start-up file at 00:20 UTC on 2026-12-24), and the model with every node admittance returned through the strap reads 44.00 dB against the transistors' 44.11 dB. In the run above the model's isolation is 44.00, 41.13, 43.71 and 43.07 dB against 44.11, 41.16, 43.79 and 43.11 dB at tt, ss_hot, ss_cold and ff_hot.
+
 ## Switch model, its compression sweep and its fault
 
 ### Compression from the model and from the transistors
