@@ -10,7 +10,8 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
 RUN_LABEL ?= signoff run of 2026-12-23 20:01 UTC
-BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share
+BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share seq_bench seq_flow
+JOBS ?= 4
 
 .DELETE_ON_ERROR:
 .PHONY: venv seq layout core-netlist test typical signoff pa-driving crossings junctions harmonics \
@@ -45,9 +46,17 @@ build/venv/.done: requirements.txt
 test: venv seq
 	$(PYTHON) -m pytest -q tests
 
-# every bench at the typical corner, with its table in build/signoff
+# every bench at the typical corner in one run, JOBS at a time, and its one table in build/typical
+TYPICAL = build/typical
+TYPICAL_RUNS = build/signoff/gleam_antenna.typical
+
 typical: venv seq layout core-netlist
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	rm -rf $(TYPICAL)
+	started=$$(date -u '+%Y-%m-%d %H:%M'); \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL_RUNS); status=$$?; \
+	$(PYTHON) scripts/typical_results.py --runs $(TYPICAL_RUNS) --config $(CONFIG) \
+		--label "make typical of $$started UTC, $(JOBS) jobs" -o $(TYPICAL)/results.md || exit 1; \
+	exit $$status
 
 signoff: venv seq layout core-netlist
 	signoff run $(CONFIG)
