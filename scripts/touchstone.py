@@ -10,6 +10,9 @@ from measure import MeasureError, one_line
 from measure.sparams import load
 
 MODES = ("tx", "rx")
+
+# port numbers of tx_sparams and rx_sparams, from 1
+PORTS = ("ant", "tx", "rx")
 EXTRACTED = {"switch_core": "* switch_core, extracted by the project", "ctrl_driver": "* ctrl_driver, extracted by Magic"}
 
 
@@ -29,8 +32,10 @@ def title(folder, source, mode, corner, conditions):
         if marker not in lines:
             raise MeasureError(f"{cells} does not hold the extracted {cell}")
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(source), datetime.timezone.utc)
+    ports = ", ".join(f"port {number} {name}" for number, name in enumerate(PORTS, 1))
     return (f"! gleam_antenna {mode} mode, corner {corner} ({conditions}), extracted switch_core with core_straps "
-            f"and extracted ctrl_driver, signoff sim of {stamp:%Y-%m-%d %H:%M} UTC\n")
+            f"and extracted ctrl_driver, signoff sim of {stamp:%Y-%m-%d %H:%M} UTC\n"
+            f"! {ports}, each 50 ohm\n")
 
 
 def main():

@@ -1,11 +1,14 @@
 import calendar
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from measure.sparams import load
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "touchstone.py"
@@ -45,7 +48,10 @@ def test_files_and_titles(runs, tmp_path):
     lines = (output / "gleam_antenna_rx_ss_cold.s3p").read_text().splitlines(keepends=True)
     assert lines[0] == ("! gleam_antenna rx mode, corner ss_cold (ss, 1.62 V, -40 C), extracted switch_core with "
                         "core_straps and extracted ctrl_driver, signoff sim of 2026-12-23 09:41 UTC\n")
-    assert "".join(lines[1:]) == CASE.read_text()
+    assert lines[1] == "! port 1 ant, port 2 tx, port 3 rx, each 50 ohm\n"
+    assert "".join(lines[2:]) == CASE.read_text()
+    for path in output.iterdir():
+        assert load(str(path)).nports == 3
     assert (output / "gleam_antenna_tx_tt.s3p").read_text().startswith("! gleam_antenna tx mode, corner tt (tt, 1.8 V, 27 C)")
 
 
@@ -92,3 +98,15 @@ def test_unknown_corner_fails(runs, tmp_path):
     result = package(runs, tmp_path / "touchstone", corners="tt,ff_wet")
     assert result.returncode != 0
     assert len(result.stderr.splitlines()) == 1 and "corner ff_wet is not in the limits" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("bench", ["tx_sparams", "rx_sparams"])
+def test_port_names_follow_the_benches(bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    ports = {}
+    for line in deck.splitlines():
+        match = re.match(r"v(\w+) (\w+) 0 .*\bportnum (\d+) z0 50\b", line)
+        if match:
+            assert match.group(1) == match.group(2), line
+            ports[int(match.group(3))] = match.group(2)
+    assert ports == {1: "ant", 2: "tx", 3: "rx"}

@@ -138,7 +138,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 
     make test
 
-`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes the s-parameters of each mode and corner into `build/touchstone`, one Touchstone file each (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers, whose inputs are held by sources through 1 kohm. The extraction has capacitance but no wire inductance, and the macro's pin extensions are not in these files. The target took 6 s on two cores (`make touchstone` of 2026-12-23 12:01 UTC, when the drivers were still simulated from their schematics).
+`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes the s-parameters of each mode and corner into `build/touchstone`, one Touchstone file each (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` as ports 1, 2 and 3 at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps. Its first comment line names the mode, the corner, the netlist and the time of the run, and its second names the ports (the datasheet maps them to the model's). The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers, whose inputs are held by sources through 1 kohm. The extraction has capacitance but no wire inductance, and the macro's pin extensions are not in these files. The target took 6 s on two cores (`make touchstone` of 2026-12-23 12:01 UTC, when the drivers were still simulated from their schematics).
 
 `.ci/run` builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `make signoff` runs the whole sign-off alone. Outside CI, `make pa-driving` runs the recorded case of a power amplifier still driving 12 dBm through the turn to receive, `make crossings` runs the shortest benches at the crossings of the supply and temperature ranges, `make harmonics` and `make switching` run the datasheet's harmonics at `ant` and the transients that each mode change puts on the RF ports, `make model-sweep` runs the model's compression from 0 to 25 dBm at each corner, `make compression-sweep` runs the transistors' compression from 12 to 26 dBm and their input P1dB at each corner, `make junctions` runs every bench on the core with the kit's well junctions added, `make flow` takes the sequencer through the OpenROAD flow into `build/flow` as the `seq_flow` bench does, `make plots` redraws the plots from the last whole run, `make datasheet` rewrites the tables of the datasheet and `make readme` rewrites the results table; their results are in `doc/records.md`.
 

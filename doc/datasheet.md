@@ -39,11 +39,22 @@ The tables between the generated markers are written by `make datasheet` (`scrip
 
 A change of `tx_en` passes through a two-flop synchroniser, so the sequencer acts on it at the second rising edge of `clk` after the change. At the next edge it breaks to isolate, which turns the series arm of the old path off and its shunt arm on. It holds isolate for `DWELL` = 2 clocks (62.5 ns) and then makes the new mode, turning the new path's series arm on and its shunt arm off. The make therefore follows the edge of `tx_en` by four to five clocks (125 to 156 ns), depending on where the edge falls in the clock period. The drivers then charge the gates of the arms being turned on through their gate resistors, which the model fits as first-order with time constants of 7.6 to 9.8 ns over the corners (model bench of 2026-12-23 12:08 UTC, fitted on the extracted core), and the path settles to its final loss.
 
-The turnaround rows below measure the whole sequence on the transistors with the sequencer acting, from the edge of `tx_en` to within 0.1 dB of the final loss. The testbench places the edge 1 ns after a rising clock edge, which gives the longest latency. After `rst_n` is released, the sequencer makes the mode that `tx_en` selects at the fourth rising edge of `clk`. `tx_en` needs no timing relation to `clk`. If it changes again during isolate, the make goes to the mode that the synchroniser holds at that moment, and a change that lasts less than one clock period can be missed.
+The turnaround rows below measure the whole sequence on the transistors with the sequencer acting, from the edge of `tx_en` to within 0.1 dB of the final loss. The testbench places the edge 1 ns after a rising clock edge, which gives the longest latency. After `rst_n` is released, the sequencer makes the mode that `tx_en` selects at the fourth rising edge of `clk`. `tx_en` needs no timing relation to `clk`. If it changes again during isolate, the make goes to the mode that the synchroniser holds at that moment.
 
 ![turnaround at tt](turnaround.png)
 
 The plot shows the gain per RF cycle through both turns at tt, with the edge of `tx_en` marked. Its title names the run and the netlist.
+
+### Stopped clock and short pulses
+
+The sequencer moves only on rising edges of `clk`. While the clock is stopped, held low or held high, the switch stays in the state it was in, whatever `tx_en` does, and the clock may be stopped in transmit or receive to save power (row `idle_current`). A clock stopped during a change holds isolate, with both paths off. Once the clock runs again, the sequencer samples `tx_en` at its rising edges as before, and a mode that `tx_en` changed while the clock was stopped is made at the fifth rising edge, after isolate at the third and fourth. A change that was in its dwell finishes the dwell on the first edges after the restart. To stop the clock in a new mode, keep it running for at least five rising edges (156 ns at 32 MHz) after the change of `tx_en`, and for the gates to settle after that.
+
+A pulse on `tx_en` shorter than one clock period (31.25 ns), whether low in transmit or high in receive, has one of two outcomes:
+
+- A pulse that spans no rising edge of `clk` is missed. The mode and the loss do not change.
+- A pulse that spans one rising edge is passed by the synchroniser as one clock of the other mode. The sequencer breaks to isolate at the second rising edge after the spanned one, holds isolate for exactly two clocks (62.5 ns) and makes the same mode again at the fourth. The path that was on is more than 20 dB down at the second edge of isolate. Because its gates take time to turn, it is more than 0.1 dB off its settled loss for 70 to 75 ns, from the break until 10 to 15 ns after the make, and it is back within 0.01 dB two clocks after the make.
+
+The clock counts follow from `rtl/seq.sv` with `DWELL` = 2, and the times of the loss come from the real-number model with the typical fit at 1.8 V. Both are checked by `tests/test_model_timing.py` (`test_stopped_clock_freezes_the_mode`, `test_stopped_clock_holds_isolate_in_a_change`, `test_short_pulse_between_edges_is_missed` and `test_short_pulse_across_an_edge_cuts_the_mode_for_two_clocks`, with pulses of 20 ns and 2 ns), in `pytest tests/test_model_timing.py` of 2026-12-24 00:10 UTC, which passed.
 
 ## Operating conditions
 
@@ -229,7 +240,17 @@ The plot shows the model's gain compression against the available power at `tx` 
 
 ## Touchstone files
 
-`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes one Touchstone file for each mode and corner into `build/touchstone` (`gleam_antenna_tx_tt.s3p`, for example). Each file holds the ports `ant`, `tx` and `rx` at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps, and its first comment line names the mode, the corner, the netlist and the time of the run. The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers. The extraction has capacitance but no wire inductance, so the chip's own routing to the pins must be added.
+`make touchstone` runs `tx_sparams` and `rx_sparams` at the four corners and writes one Touchstone file for each mode and corner into `build/touchstone` (`gleam_antenna_tx_tt.s3p`, for example). Each file holds three ports at 50 ohm from 2.0 to 3.0 GHz in 10 MHz steps. Its first comment line names the mode, the corner, the netlist and the time of the run. Touchstone 1.x has no field for port names, so the second comment line names them (`! port 1 ant, port 2 tx, port 3 rx, each 50 ohm`).
+
+The files number the ports in another order than the model lists them:
+
+| file port | IP port | wave into the port, in the model | wave out of the port, in the model |
+|---|---|---|---|
+| 1 | `ant` | `ant` | `ant_out` |
+| 2 | `tx` | `tx` | none |
+| 3 | `rx` | none | `rx` |
+
+The model's transmit gain (`ant_out` over `tx`) therefore stands for S12 of the transmit file, its receive gain (`rx` over `ant`) for S31 of the receive file, and its isolation for S31 of the transmit file. The model holds no reflection (S11, S22 and S33) and no wave leaving at `tx` or arriving at `rx`. The netlist is the extracted core with the straps' resistance at its ports and the extracted drivers. The extraction has capacitance but no wire inductance, so the chip's own routing to the pins must be added.
 
 ## Hard macro
 
