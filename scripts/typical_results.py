@@ -7,8 +7,8 @@ from pathlib import Path
 
 from readme_results import ResultsError, limit_text, read_specs, read_values, worst
 
-# what each bench simulates, and the word signoff prints for it: the sequencer's kit cells have
-# no layout, so signoff calls every run that holds them a schematic run
+# what each bench simulates, and signoff's word for its netlist. The sequencer's kit cells have no
+# layout, so signoff says schematic for every run that holds them
 NETLISTS = {
     "tx_sparams": ("extracted core with its straps, extracted drivers", "configured"),
     "rx_sparams": ("extracted core with its straps, extracted drivers", "configured"),
@@ -44,7 +44,8 @@ def met(spec, value):
 
 def table(specs, values, label):
     lines = ["# Typical results", "",
-             f"Figures of {label}, at tt, worst over the corner and its mismatch samples.", "",
+             f"Figures of {label}, at tt, worst over the corner and its mismatch samples. This is not a "
+             "sign-off, since every row must also hold at the other corners, which `make signoff` runs.", "",
              "| row | figure | value | limit | status | netlist |",
              "|---|---|---|---|---|---|"]
     for name, spec in specs.items():
