@@ -130,9 +130,11 @@ The project's sign-off is the `signoff` command installed on the machine (`signo
 
 The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with OpenSTA (`sta`), the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and `signoff`. The Python packages of `requirements.txt` are installed into `build/venv` by the Makefile.
 
-`make layout` draws the core and the arm driver into `build/layout` and places them in the hard macro `switch_macro`, with its LEF abstract, and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs every bench at the typical corner and leaves its table in `build/signoff`:
+`make layout` draws the core and the arm driver into `build/layout` and places them in the hard macro `switch_macro`, with its LEF abstract, and `make core-netlist` writes its simulated netlists into `build/extracted`. The main job runs the benches of the specification's rows at the typical corner in one `signoff sim` call, `JOBS` benches at a time (4 unless set):
 
-    make typical
+    make typical JOBS=4
+
+It leaves one table, `build/typical/results.md`, which `scripts/typical_results.py` writes from the run folder `build/signoff/gleam_antenna.typical`. The table gives every row of the specification with its figure, its value at tt, its limit, whether it is met and the netlist that the figure comes from (the extracted core and drivers, the synthesised sequencer, the sequencer's RTL around the real-number model or the routed sequencer). The three rows of the `model` bench, which the job does not run, are printed as not measured, and the whole sign-off runs them. `make typical JOBS=4`, started 2026-12-24 00:08 UTC with the sources of commit 9199bab, took 9 min 28 s of wall time and 29 CPU-minutes on 4 cores, while other work shared the machine's 8 cores. The OpenROAD flow of `seq_flow` routes with two threads, so for about 18 s of its 69 s the job held nearly five cores.
 
 The tests (measurement code, the netlist and README scripts, the straps against the layout, sequencer bench and proofs) run with:
 
@@ -153,7 +155,7 @@ The tests (measurement code, the netlist and README scripts, the straps against 
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice testbenches, and the Icarus testbenches of the model and the sequencer |
 | `measure/` | measurement scripts that the benches' post steps run |
-| `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots, the results table, the datasheet's tables and the Touchstone files |
+| `scripts/` | the sequencer's synthesis script and its SPICE writer, the core's netlist views, the plots, the results tables of the README and of `make typical`, the datasheet's tables and the Touchstone files |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `records/` | configuration of recorded runs outside CI |
 | `tests/` | tests, their cases and the planted faults |

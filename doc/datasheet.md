@@ -54,7 +54,7 @@ A pulse on `tx_en` shorter than one clock period (31.25 ns), whether low in tran
 - A pulse that spans no rising edge of `clk` is missed. The mode and the loss do not change.
 - A pulse that spans one rising edge is passed by the synchroniser as one clock of the other mode. The sequencer breaks to isolate at the second rising edge after the spanned one, holds isolate for exactly two clocks (62.5 ns) and makes the same mode again at the fourth. The path that was on is more than 20 dB down at the second edge of isolate. Because its gates take time to turn, it is more than 0.1 dB off its settled loss for 70 to 75 ns, from the break until 10 to 15 ns after the make, and it is back within 0.01 dB two clocks after the make.
 
-The clock counts follow from `rtl/seq.sv` with `DWELL` = 2, and the times of the loss come from the real-number model with the typical fit at 1.8 V. Both are checked by `tests/test_model_timing.py` (`test_stopped_clock_freezes_the_mode`, `test_stopped_clock_holds_isolate_in_a_change`, `test_short_pulse_between_edges_is_missed` and `test_short_pulse_across_an_edge_cuts_the_mode_for_two_clocks`, with pulses of 20 ns and 2 ns), in `pytest tests/test_model_timing.py` of 2026-12-24 00:10 UTC, which passed.
+The clock counts follow from `rtl/seq.sv` with `DWELL` = 2, and the times of the loss come from the real-number model with the typical fit at 1.8 V. Both are checked by `tests/test_model_timing.py` (`test_stopped_clock_freezes_the_mode`, `test_stopped_clock_holds_isolate_in_a_change`, `test_short_pulse_between_edges_is_missed` and `test_short_pulse_across_an_edge_cuts_the_mode_for_two_clocks`, with pulses of 20 ns and 2 ns), in `build/venv/bin/python -m pytest -q tests/test_model_timing.py` of 2026-12-24 00:19 UTC, where all 11 cases passed.
 
 ## Operating conditions
 
