@@ -46,7 +46,8 @@ build/venv/.done: requirements.txt
 test: venv seq
 	$(PYTHON) -m pytest -q tests
 
-# every bench at the typical corner in one run, JOBS at a time, and its one table in build/typical
+# the benches of the specification's rows at the typical corner in one run, JOBS at a time, and its
+# one table in build/typical. The model bench is left to the whole sign-off
 TYPICAL = build/typical
 TYPICAL_RUNS = build/signoff/gleam_antenna.typical
 
