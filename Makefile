@@ -10,7 +10,7 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
 RUN_LABEL ?= signoff run of 2026-12-23 20:01 UTC
-BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share seq_bench seq_flow
+BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share model seq_bench seq_flow
 JOBS ?= 4
 
 .DELETE_ON_ERROR:
@@ -47,7 +47,7 @@ test: venv seq
 	$(PYTHON) -m pytest -q tests
 
 # the benches of the specification's rows at the typical corner in one run, JOBS at a time, and its
-# one table in build/typical. The model bench is left to the whole sign-off
+# one table in build/typical
 TYPICAL = build/typical
 TYPICAL_RUNS = build/signoff/gleam_antenna.typical
 
