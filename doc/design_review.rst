@@ -364,14 +364,29 @@ this tree or carried as a listed miss with its attempts, as its row says.
      - The datasheet omits a stopped clock, a short ``tx_en`` pulse, the
        model's ``vdd`` against its fit and the Touchstone port order.
      - medium
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - The datasheet states that a stopped clock freezes the mode, that a
+       tx_en pulse spanning no rising clock edge is missed and one spanning an
+       edge cuts the path through isolate for two clocks (62.5 ns), that the
+       model's vdd must equal the loaded vdd_fit, which the model warns of,
+       and the Touchstone files' port numbering (1 ant, 2 tx, 3 rx) against
+       the model's waves; the Touchstone files name their ports in a comment
+       line of their own.
+     - tests/test_model_timing.py (stopped clock held low and high, clock
+       stopped during a change, short pulses with and without an edge),
+       tests/test_model_inputs.py::test_vdd_apart_from_vdd_fit_warns_once,
+       tests/test_touchstone.py (test_files_and_titles,
+       test_port_names_follow_the_benches) and make touchstone of 2026-12-24
+       00:19 UTC.
    * - V8
      - ``make typical`` runs on every core with no jobs setting and leaves
        six tables with no row keys.
      - low
-     - Comes with the views' agreement. Not built yet.
-     - Not built yet.
+     - make typical takes JOBS (4 unless set), runs every bench of the rows
+       bound at tt in one signoff sim call, and ends with one table,
+       build/typical/results.md, with each row's name, figure, value, limit,
+       verdict and netlist; the README gives its command and its time.
+     - make typical JOBS=4 as the README gives it (doc/records.md),
+       tests/test_typical_results.py.
    * - V9
      - The schematic's switch devices leave the gate edges out of ``pd`` and
        ``ps``, so their sidewall junctions are lost.

@@ -136,3 +136,7 @@ The model's first nodal solver handed `v_re[row]` to a complex division task as 
 ## Model bench slowed the sequencer's bench
 
 With the new law every step of a moving gate solved each arm by iteration, and the sequencer's bench (`measure.seq_bench`) took 100 s instead of 13 s. The on arms' chord conductance leaves them 0.01% to 0.1% off a/Ron even at the bench's -10 dBm, so a check for an exact small signal never passed. The network is now solved once while every arm stays within 0.2% of a/Ron, below 1e-3 dB of loss, and the bench takes 20 s.
+
+## Body faults lost their context
+
+The schematic's devices gained the perimeters that Magic writes, and the two body faults on `tx_shunt`, whose patches carry the device's `ad`, `as`, `pd` and `ps` line as context, no longer applied: the drawn one errored in the `faults` check of the signoff run of 00:06 UTC, and the schematic-only one applied with fuzz. Both patches now carry the new line, and `tests/test_fault_patches.py` applies every planted fault to the tree with no fuzz and no offset, so a drifted context fails the tests before a sign-off run.
