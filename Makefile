@@ -9,7 +9,7 @@ KIT_SPICE = $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice
 
 SEQ_BUILD = build/seq
 CONFIG = signoff/gleam_antenna.toml
-RUN_LABEL ?= signoff run of 2026-12-23 20:01 UTC
+RUN_LABEL ?= signoff run of 2026-12-24 00:28 UTC
 BENCHES = tx_sparams rx_sparams compression turnaround idle function stack_share model seq_bench seq_flow
 JOBS ?= 4
 

@@ -320,8 +320,8 @@ def model_figures(specs, runs, model_runs, values, corners, label, model_label, 
              "and its control pins on 200 ohm, and the transistor compression from the transient of row "
              f"`{COMPRESSION_ROW}` of the {label} ({transient_source}) at 12 dBm and from the model "
              "bench's own transient of the same core at 20 dBm. "
-             + (f"The transistor P1dB comes from the compression sweep of the {sweep_label}, the drawn "
-                "core driven at 12 to 26 dBm. " if sweep else
+             + (f"The transistor P1dB comes from the {sweep_label}, which drives the same core at 12 to "
+                "26 dBm. " if sweep else
                 "This run holds no transistor P1dB, which `make compression-sweep` gives. ")
              + "Typ is the figure at "
              f"{TYPICAL}, min and max are over {', '.join(corners)}.", "",

@@ -81,7 +81,7 @@ def test_transistor_p1db_from_the_sweep(case):
     result, text = run(case, "--sweep", str(case / "sweep"), "--sweep-label", "sweep of test")
     assert result.returncode == 0, result.stderr
     assert cells(text, "| Tx input P1dB")[5:8] == ["24.48", "24.48", "above 26 dBm"]
-    assert "compression sweep of the sweep of test" in text
+    assert "The transistor P1dB comes from the sweep of test, which drives" in text
 
 
 def test_sweep_must_give_one_p1db_a_corner(case):

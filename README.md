@@ -50,7 +50,7 @@ Every figure comes from the drawn core, extracted by Magic with its parallel fin
 
 <!-- results: written by scripts/readme_results.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 20:01 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` and `ctrl_driver` were simulated from their extracted layouts, and every other block from its schematic.
+Figures of the signoff run of 2026-12-24 00:28 UTC, worst over its corners and samples. The netlist column is signoff's own word for the run, which says schematic wherever any block of the run is simulated from its schematic. In this run `switch_core` and `ctrl_driver` were simulated from their extracted layouts, and every other block from its schematic.
 
 | row | about | worst | where | netlist | limit |
 |---|---|---|---|---|---|
@@ -59,15 +59,15 @@ Figures of the signoff run of 2026-12-23 20:01 UTC, worst over its corners and s
 | `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 dB | ss_hot | configured | at least 25 |
 | `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 dB | ss_hot | configured | at least 30 |
 | `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01797 dB | ss_hot | configured | at most 1 |
-| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01064 dB | tt sample 3 | configured | at most 1 |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01063 dB | tt sample 3 | configured | at most 1 |
 | `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 171.4 ns | ss_hot | schematic | at most 250 |
 | `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 176.7 ns | ss_hot | schematic | at most 250 |
-| `idle_current` | static supply current with the clock stopped, in each mode | 0.003179 uA | tt | schematic | at most 1 |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.003239 uA | tt | schematic | at most 1 |
 | `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
 | `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | tt | schematic | at most 0 |
-| `model_tx_il` | model minus transistor Tx-mode insertion loss | 0.005298 dB | ff_hot | configured | at least -0.25 and at most 0.25 |
-| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.0257 dB | ss_hot | configured | at least -0.25 and at most 0.25 |
-| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 23.65 dBm | ff_hot | configured | at least 15 |
+| `model_tx_il` | model minus transistor Tx-mode insertion loss | 0.0067 dB | ff_hot | configured | at least -0.25 and at most 0.25 |
+| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.023 dB | ss_hot | configured | at least -0.25 and at most 0.25 |
+| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 24.51 dBm | ss_hot | configured | at least 15 |
 | `logic_bench` | self-checking sequencer bench around the switch model | 0 | tt | configured | at most 0 |
 | `logic_reset` | outputs that are unknown after reset | 0 | tt | configured | at most 0 |
 | `flow_violations` | routing and antenna violations of the routed sequencer | 0 | tt | configured | at most 0 |
@@ -81,6 +81,7 @@ Figures of the signoff run of 2026-12-23 20:01 UTC, worst over its corners and s
 | `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2673 V | ff_hot | configured | at most 0.5 |
 | `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from an AC run of the core alone | 0.3495 | ss_cold | configured | at most 0.4 |
 | `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from an AC run of the core alone | 0.3493 | ff_hot | configured | at most 0.4 |
+| `model_compression_20` | model minus transistor Tx compression at 20 dBm available, the drawn core with its straps in the model bench's own transient | -0.118 dB | ff_hot | configured | at least -0.1 and at most 0.1 |
 | `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | tt | schematic | at most 0 |
 
 <!-- end of results -->

@@ -71,7 +71,7 @@ The four sign-off corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold 
 
 <!-- electrical: written by scripts/datasheet.py; edit the script, not this table -->
 
-Figures of the signoff run of 2026-12-23 20:01 UTC, at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
+Figures of the signoff run of 2026-12-24 00:28 UTC, at 2.45 GHz where a frequency applies. Typ is the figure at tt, and min and max are taken over the corners or samples that the over column names. A row marked not run has no figure in the run, and signoff/pending lists the rows not built yet.
 
 The source column names the netlist of the switch core in each bench, as the run's own cells file records it. Extracted core is the drawn core as Magic extracts it, with its parallel fingers merged and the straps' resistance at its ports. The netlist column of signoff's values.csv uses other words. It says configured for a bench that simulates the netlist that the configuration names for its cell, here the extracted core alone. It says schematic for every row of a run in which any block is simulated from its schematic, here the sequencer's netlist of kit cells where a bench holds it.
 
@@ -81,16 +81,16 @@ The source column names the netlist of the switch core in each bench, as the run
 | `rx_il` | Rx-mode insertion loss, ant to rx, from transistors | 0.7397 | 0.7397 | 0.9383 | dB | at most 1.8 | 4 corners | extracted core |
 | `isolation` | antenna-to-Rx isolation in Tx mode, from transistors | 41.16 | 44.06 | 44.06 | dB | at least 25 | 4 corners | extracted core |
 | `isolation_stretch` (stretch) | antenna-to-Rx isolation in Tx mode, stretch | 41.16 | 44.06 | 44.06 | dB | at least 30 | 4 corners | extracted core |
-| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.01062 | 0.01062 | 0.01797 | dB | at most 1 | 4 corners | extracted core |
-| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.0106 |  | 0.01064 | dB | at most 1 | 10 samples at tt | extracted core |
+| `compression` | Tx-mode gain compression at 12 dBm available input, from a transistor transient | 0.0106 | 0.0106 | 0.01797 | dB | at most 1 | 4 corners | extracted core |
+| `compression_mismatch` | Tx-mode gain compression at 12 dBm with device mismatch, 10 fixed-seed samples at typical | 0.01058 |  | 0.01063 | dB | at most 1 | 10 samples at tt | extracted core |
 | `turnaround_to_tx` | mode pin edge to within 0.1 dB of final Tx loss, with the sequencer acting | 166.1 | 166.9 | 171.4 | ns | at most 250 | 4 corners | extracted core |
 | `turnaround_to_rx` | mode pin edge to within 0.1 dB of final Rx loss, with the sequencer acting | 167.8 | 170.2 | 176.7 | ns | at most 250 | 4 corners | extracted core |
-| `idle_current` | static supply current with the clock stopped, in each mode | 0.002954 |  | 0.003179 | uA | at most 1 | tt only (3 figures) | extracted core |
+| `idle_current` | static supply current with the clock stopped, in each mode | 0.002957 |  | 0.003239 | uA | at most 1 | tt only (3 figures) | extracted core |
 | `function_tt` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
 | `function` | reset, Tx, Rx, Tx: misrouted phases and series-arm overlaps | 0 | 0 | 0 |  | at most 0 | 4 corners | extracted core |
-| `model_tx_il` | model minus transistor Tx-mode insertion loss | -0.000951 | 0.00104 | 0.005298 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
-| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.0257 | -0.02393 | -0.02393 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
-| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 23.65 | 24.08 | 24.64 | dBm | at least 15 | 4 corners | model |
+| `model_tx_il` | model minus transistor Tx-mode insertion loss | 0.000613 | 0.002515 | 0.0067 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
+| `model_rx_il` | model minus transistor Rx-mode insertion loss | -0.023 | -0.02147 | -0.02147 | dB | at least -0.25 and at most 0.25 | 4 corners | model against extracted core |
+| `model_p1db` (stretch) | Tx input P1dB from the model, stretch | 24.51 | 24.53 | 24.85 | dBm | at least 15 | 4 corners | model |
 | `logic_bench` | self-checking sequencer bench around the switch model | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
 | `logic_reset` | outputs that are unknown after reset | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
 | `flow_violations` | routing and antenna violations of the routed sequencer | 0 | 0 | 0 |  | at most 0 | tt only | schematic |
@@ -104,6 +104,7 @@ The source column names the netlist of the switch core in each bench, as the run
 | `body_follow_rxser` | largest forward body bias of an off rx_series device, 12 dBm | 0.2467 | 0.2606 | 0.2673 | V | at most 0.5 | 4 corners | extracted core |
 | `stack_share_txsh` | largest share of the off tx_shunt stack's swing across one device, small signal, from an AC run of the core alone | 0.3399 | 0.3426 | 0.3495 |  | at most 0.4 | 4 corners | extracted core |
 | `stack_share_rxser` | largest share of the off rx_series stack's swing across one device, small signal, from an AC run of the core alone | 0.3377 | 0.3429 | 0.3493 |  | at most 0.4 | 4 corners | extracted core |
+| `model_compression_20` | model minus transistor Tx compression at 20 dBm available, the drawn core with its straps in the model bench's own transient | -0.118 | -0.05521 | -0.01039 | dB | at least -0.1 and at most 0.1 | 4 corners | extracted core |
 | `idle_state` | control nets off their rail at the end of the idle window, in transmit, receive and isolate | 0 | 0 | 0 |  | at most 0 | tt only | extracted core |
 
 <!-- end of electrical -->
@@ -112,7 +113,7 @@ The source column names the netlist of the switch core in each bench, as the run
 
 <!-- return loss: written by scripts/datasheet.py; edit the script, not this table -->
 
-Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-23 20:01 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+Return loss at 2.45 GHz, -20 log10 |Sii| with the other two ports on 50 ohm, from tx_sparams/CORNER/tx.s3p and rx_sparams/CORNER/rx.s3p of the signoff run of 2026-12-24 00:28 UTC (extracted core). Typ is tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | mode | port | min (dB) | typ (dB) | max (dB) |
 |---|---|---|---|---|
@@ -222,15 +223,16 @@ While `vdd` is not a number or lies outside 1.62 to 1.98 V, `ant_out` and `rx` a
 
 <!-- model: written by scripts/datasheet.py; edit the script, not this table -->
 
-The model's figures come from the model bench of the signoff run of 2026-12-23 20:01 UTC, which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-23 20:01 UTC (extracted core). No transistor P1dB is simulated. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
+The model's figures come from the model bench of the signoff run of 2026-12-24 00:28 UTC, which fits the model on the extracted core at each corner and runs it in Icarus at 2.45 GHz. The transistor figures of loss and isolation come from the same bench's AC simulation of the core with its straps and its control pins on 200 ohm, and the transistor compression from the transient of row `compression` of the signoff run of 2026-12-24 00:28 UTC (extracted core) at 12 dBm and from the model bench's own transient of the same core at 20 dBm. The transistor P1dB comes from the compression sweep of 2026-12-23 23:16 UTC (make compression-sweep), which drives the same core at 12 to 26 dBm. Typ is the figure at tt, min and max are over tt, ss_hot, ss_cold, ff_hot.
 
 | figure | unit | model min | model typ | model max | transistors min | transistors typ | transistors max |
 |---|---|---|---|---|---|---|---|
-| Tx-mode insertion loss, tx to ant | dB | 0.5034 | 0.5034 | 0.6351 | 0.5023 | 0.5023 | 0.6356 |
-| Rx-mode insertion loss, ant to rx | dB | 0.718 | 0.718 | 0.9152 | 0.742 | 0.742 | 0.9409 |
-| antenna-to-Rx isolation in Tx mode | dB | 42.26 | 45.61 | 45.61 | 41.16 | 44.11 | 44.11 |
-| Tx-mode gain compression at 12 dBm available input | dB | 0 | 0 | 0 | 0.01062 | 0.01062 | 0.01797 |
-| Tx input P1dB | dBm | 23.65 | 24.08 | 24.64 | not simulated |  |  |
+| Tx-mode insertion loss, tx to ant | dB | 0.5048 | 0.5048 | 0.6368 | 0.5023 | 0.5023 | 0.6356 |
+| Rx-mode insertion loss, ant to rx | dB | 0.7205 | 0.7205 | 0.9179 | 0.742 | 0.742 | 0.9409 |
+| antenna-to-Rx isolation in Tx mode | dB | 41.13 | 44 | 44 | 41.16 | 44.11 | 44.11 |
+| Tx-mode gain compression at 12 dBm available input | dB | 0.007891 | 0.007891 | 0.01735 | 0.0106 | 0.0106 | 0.01797 |
+| Tx-mode gain compression at 20 dBm available input | dB | 0.04226 | 0.05249 | 0.09445 | 0.06301 | 0.1077 | 0.1919 |
+| Tx input P1dB | dBm | 24.51 | 24.53 | 24.85 | 24.02 | 24.48 | 24.53 |
 
 <!-- end of model -->
 
