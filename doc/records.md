@@ -2,6 +2,24 @@
 
 The figures of the first sections come from the drawn core, extracted by Magic with its parallel fingers merged (`build/extracted/switch_core_merged.spice`), with the strap resistance of `cells/core_straps.spice` at its ports. The sequencer is simulated from its synthesised netlist of kit cells. The drivers are simulated from Magic's extraction of their layout in the runs from 20:01 UTC on, and from their schematics before. The last sections keep the runs of the first cut, which come from the schematic.
 
+## Full sign-off run with the new model law, 2026-12-24
+
+`signoff run signoff/gleam_antenna.toml` on 8 cores, started 00:28 UTC on 2026-12-24 on the tree of commit 982b36c, with the core and the drivers from their extractions, ended SIGNOFF OPEN in 914 s (`spec` 405 s, 26 of 27 items, `faults` 509 s, 4 of 5 caught). The two open items are listed in `signoff/pending`: the row `model_compression_20`, met at tt, ss_hot and ss_cold (-0.055, -0.010 and -0.021 dB) and missed at ff_hot (-0.118 dB against -0.1 dB), and the schematic-only fault `tx_shunt_body_to_vss`. Every other row was met at every corner. The README's results table, the datasheet's tables and its plots come from this run.
+
+| fault | aimed at | result |
+|---|---|---|
+| `tx_shunt_body_to_vss_drawn` | `spec:stack_share_txsh` | caught: 0.594 to 0.606 at all four corners |
+| `tx_shunt_top_capacitor_small` | `spec:stack_share_txsh` | caught: 0.419 to 0.426 at all four corners |
+| `tx_shunt_body_resistor_to_vdd` | `spec:body_follow_txsh` | caught: 0.616 to 0.841 V at all four corners |
+| `seq_no_dwell` | `spec:function_tt` | caught: 6 errors at tt |
+| `tx_shunt_body_to_vss` | `spec:body_follow_txsh` | not caught, the listed miss: every run gave no value |
+
+The model bench read `model_tx_il` 0.0025, 0.0011, 0.0006 and 0.0067 dB and `model_rx_il` -0.021, -0.023, -0.023 and -0.022 dB at tt, ss_hot, ss_cold and ff_hot, and `compression` read 0.0106, 0.0180, 0.0123 and 0.0132 dB. A run of the same configuration at 00:06 UTC on the tree of commit 4c85eff gave the same `spec` figures, and its `faults` check ended in error, because the patch of `tx_shunt_body_to_vss_drawn` no longer applied to the schematic with its new perimeters (`doc/failures.md`).
+
+### The main job
+
+`make typical JOBS=4` (`/usr/bin/time -v`), started 00:48 UTC on 2026-12-24 with the sources of commit 0d4aae5 on an otherwise idle machine, ended with exit status 0 after 9 min 47 s of wall time, with 351% of a core on average (34 CPU-minutes). Its one table, `build/typical/results.md`, met every row at tt, with `model_compression_20` at -0.055 dB.
+
 ## Full sign-off run with the drawn drivers, 2026-12-23
 
 The commits named in the runs of the drawn drivers, the macro and the drawn body fault (8d2c243, fe5f1a1, e9c9e7a, 0affc98) belong to a history that never reached the project's main line. Their sources were committed again unchanged as commits 2c0ac41 to 7c84f26, and the CI run of f7a4a3c below is the one of that tree.
