@@ -135,7 +135,7 @@ The machine needs ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout, OpenRO
 
     make typical JOBS=4
 
-It leaves one table, `build/typical/results.md`, which `scripts/typical_results.py` writes from the run folder `build/signoff/gleam_antenna.typical`. The table gives every row of the specification with its figure, its value at tt, its limit, whether it is met and the netlist that the figure comes from (the extracted core and drivers, the synthesised sequencer, the sequencer's RTL around the real-number model or the routed sequencer). `make typical JOBS=4`, started 2026-12-24 00:48 UTC with the sources of commit 0d4aae5, took 9 min 47 s of wall time and 34 CPU-minutes, with the machine's other cores idle. The OpenROAD flow of `seq_flow` routes with two threads, so for part of its minute the job holds about five cores.
+It leaves one table, `build/typical/results.md`, which `scripts/typical_results.py` writes from the run folder `build/signoff/gleam_antenna.typical`. The table gives every row of the specification with its figure, its value at tt, its limit, whether it is met and the netlist that the figure comes from (the extracted core and drivers, the synthesised sequencer, the real-number model fitted to the extracted core, the sequencer's RTL around that model or the routed sequencer). `make typical JOBS=4`, started 2026-12-24 00:48 UTC with the sources of commit 0d4aae5, took 9 min 47 s of wall time and 34 CPU-minutes, with the machine's other cores idle. The OpenROAD flow of `seq_flow` routes with two threads, so for part of its minute the job holds about five cores.
 
 The tests (measurement code, the netlist and README scripts, the straps against the layout, sequencer bench and proofs) run with:
 
