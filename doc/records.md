@@ -20,6 +20,10 @@ The model bench read `model_tx_il` 0.0025, 0.0011, 0.0006 and 0.0067 dB and `mod
 
 `make typical JOBS=4` (`/usr/bin/time -v`), started 00:48 UTC on 2026-12-24 with the sources of commit 0d4aae5 on an otherwise idle machine, ended with exit status 0 after 9 min 47 s of wall time, with 351% of a core on average (34 CPU-minutes). Its one table, `build/typical/results.md`, met every row at tt, with `model_compression_20` at -0.055 dB.
 
+### CI run of commit d978254
+
+`.ci/run` on a clean clone of commit d978254, with `../shared` beside it, an empty `HOME` and `CI=true`, started 01:03 UTC on 2026-12-24 on 8 cores with nothing else running, and ended with exit status 0 in 1403 s (23 min 23 s, 89 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the three layouts and the core's netlists from source, and passed 400 tests in 221 s. `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 558 s, 26 of 27 items, the open one the listed row `model_compression_20` at ff_hot; `faults` 577 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. CI then printed `signoff/pending` with its four rows.
+
 ## Full sign-off run with the drawn drivers, 2026-12-23
 
 The commits named in the runs of the drawn drivers, the macro and the drawn body fault (8d2c243, fe5f1a1, e9c9e7a, 0affc98) belong to a history that never reached the project's main line. Their sources were committed again unchanged as commits 2c0ac41 to 7c84f26, and the CI run of f7a4a3c below is the one of that tree.
@@ -45,7 +49,7 @@ Each `compression` run took 200 to 245 s, each `function` run about 260 s and ea
 
 ### CI run of commit f7a4a3c
 
-`.ci/run` on a clean clone of commit f7a4a3c (the macro's sources and these records), with `../shared` beside it, an empty `HOME` and `CI=true`, started 22:40 UTC on 8 cores and ended with exit status 0 in 1888 s (31 min 28 s, 105 CPU-minutes): 298 tests passed in 181 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 801 s, 26 of 26 items, `faults` 864 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. Other simulations ran beside it for most of its length (model benches, a sequencer bench and the tests of other working trees), so its length is over the 30 minutes that CI aims at and stands for no CI length; the CI run at the end of these records does.
+`.ci/run` on a clean clone of commit f7a4a3c (the macro's sources and these records), with `../shared` beside it, an empty `HOME` and `CI=true`, started 22:40 UTC on 8 cores and ended with exit status 0 in 1888 s (31 min 28 s, 105 CPU-minutes): 298 tests passed in 181 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 801 s, 26 of 26 items, `faults` 864 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. Other simulations ran beside it for most of its length (model benches, a sequencer bench and the tests of other working trees), so its length is over the 30 minutes that CI aims at and stands for no CI length; the CI run of commit d978254 above does.
 
 ### CI run of commit 0affc98
 
