@@ -174,7 +174,7 @@ The transistors' transmit compression was swept from 12 to 26 dBm available at `
 | ss_cold | 0.064 | 0.823 | 24.48 | 24.85 |
 | ff_hot | 0.188 | 0.993 | 24.02 | 24.80 |
 
-The model's input P1dB comes from the model bench of the signoff run of 2026-12-24 00:06 UTC, fitted on the same extracted core. It is within 0.05 dB of the transistors' at tt and ss_hot and above it by 0.37 dB at ss_cold and 0.78 dB at ff_hot, where the off devices' body junctions, which the model leaves out, conduct above about 20 dBm.
+The model's input P1dB comes from the model bench of the signoff run of 2026-12-24 00:06 UTC, fitted on the same extracted core. It is within 0.05 dB of the transistors' at tt and ss_hot and above it by 0.37 dB at ss_cold and 0.78 dB at ff_hot, so there the model is the optimistic view.
 
 ### Device stress
 
@@ -213,7 +213,7 @@ At ss_hot and ss_cold no figure reaches 1.8 V. At 20 dBm (`make compression-swee
 | `tx_en`, `clk`, `rst_n` | logic | input | as on the IP |
 | `vdd` | real | input | supply (V) |
 
-The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns. Under a swing an off arm conducts as the integral of its fitted conduction over its channel, with its gate and body at the mean of its drain and source, and an on arm follows its fitted chord conductance, both taken at the fundamental. The model holds no term for the body junctions of the off devices, which conduct at the hot corners above about 20 dBm, so it compresses less than the transistors there.
+The RF ports carry wave amplitudes in volts peak on 50 ohm, so an amplitude a carries a²/100 W and 12 dBm available is 1.26 V. The outputs are magnitudes. Each incoming wave is solved alone and the contributions add without phase, and reflections at the ports are not modelled, so the Touchstone files below must be used for matching. The gates follow their drivers with a first-order time constant in steps of 0.25 ns. Under a swing an off arm conducts as the integral of its fitted conduction over its channel, with its gate and body at the mean of its drain and source, and an on arm follows its fitted chord conductance, both taken at the fundamental. Above about 16 dBm it compresses less than the transistors, most at ff_hot. The model holds no term for the body junctions of the off devices, which stand forward-biased at 20 dBm, and that is a likely cause.
 
 The model starts with the fit of the typical corner. `+gleam_params=FILE` loads the fit of another corner, a file of name and value pairs that the model bench writes as `model.params` in each corner's run folder (`build/signoff/gleam_antenna/spec/model/CORNER/model.params` after a whole run, or under `build/signoff/gleam_antenna.model_sweep` after `make model-sweep`). The file must give every expected name exactly once, in any order, and the model stops with a message that names a name given twice, missing or not known.
 
@@ -236,7 +236,7 @@ The model's figures come from the model bench of the signoff run of 2026-12-24 0
 
 <!-- end of model -->
 
-Up to 16 dBm the model's compression is within 0.007 dB of the transistors' at every corner. Above it the model compresses less, by up to 0.11 dB at 20 dBm and 0.23 dB at 22 dBm at ff_hot, so it is the optimistic view of the two at high drive, most at the hot corners (`doc/records.md`).
+Up to 16 dBm the model's compression is within 0.007 dB of the transistors' at every corner. Above it the model compresses less, by up to 0.11 dB at 20 dBm and 0.23 dB at 22 dBm at ff_hot, so it is the optimistic view of the two at high drive, most at ff_hot and ss_cold (`doc/records.md`).
 
 ![compression of the model](compression.png)
 

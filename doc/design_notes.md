@@ -165,7 +165,7 @@ The fits of the model bench in `signoff run signoff/gleam_antenna.toml` of 2026-
 | ss_cold | 7.54 | 0.775 | 0.350 | 1.228 | 0.902 | 9.1 | 24.85 |
 | ff_hot | 9.20 | 0.682 | 0.340 | 1.173 | 0.926 | 7.9 | 24.80 |
 
-`doc/records.md` holds the model against the transistor sweep at every corner. Up to 16 dBm the two agree within 0.007 dB. At 20 and 22 dBm the model compresses less than the transistors, most at ff_hot, where the off devices' body junctions conduct.
+`doc/records.md` holds the model against the transistor sweep at every corner. Up to 16 dBm the two agree within 0.007 dB. At 20 and 22 dBm the model compresses less than the transistors, most at ff_hot and ss_cold. The off devices' bodies then stand up to 0.64 V forward of their lower terminals, and the model holds no term for their junctions, which is a likely cause.
 
 ## Sequencer
 

@@ -125,9 +125,9 @@ The model counted the lines of a parameter file and read indexed names with `$ss
 
 A reset held low from time 0 by a declaration makes no falling edge, so the sequencer's flops stayed unknown until the first clock edge and the model's outputs were not a number. A `tx_en` still unknown when the dwell after reset ended made the state unknown, and the state then failed both of its tests and stayed unknown until the next reset. The model top now resets the sequencer through a copy of `rst_n` that starts unknown, and the model's gates start settled at time 0. The make step of `rtl/seq.sv` is guarded by `sync_mode || !sync_mode`, which is always true in hardware and keeps the synthesised sequencer's 20 cells, and which holds isolate in simulation until the synchroniser has a level.
 
-## Model compression at 20 dBm short at the hot corners
+## Model compression at 20 dBm short at ff_hot
 
-The charge-sheet law built from the fitted conduction tables, with the body factor and the shares, gives 0.025 dB of compression at 20 dBm at tt where the drawn core loses 0.108 dB, and 0.034 against 0.192 dB at ff_hot. Two causes were found. The on `tx_series` channel loses about 10% of its conductance to velocity saturation at the 0.23 V that it carries at 20 dBm, which the gate table cannot hold, so the fit gained the on arms' chord conductance. The off devices' body junctions forward-bias at 20 dBm (the `compression` deck driven at 20 dBm read body forward peaks of 0.62 V at tt and 0.55 V at ff_hot), and their conduction grows fast with temperature. The fit measures no junction, so the model holds no term for it, and `model_compression_20` is still missed at ff_hot after three attempts (`doc/records.md`). It stays listed in `signoff/pending`.
+The charge-sheet law built from the fitted conduction tables, with the body factor and the shares, gives 0.025 dB of compression at 20 dBm at tt where the drawn core loses 0.108 dB, and 0.034 against 0.192 dB at ff_hot. Two causes were looked at. The on `tx_series` channel loses about 10% of its conductance to velocity saturation at the 0.23 V that it carries at 20 dBm, which the gate table cannot hold, so the fit gained the on arms' chord conductance. The off devices' body junctions forward-bias at 20 dBm (the `compression` deck driven at 20 dBm read body forward peaks of 0.62 V at tt, 0.55 V at ff_hot and 0.64 V at ss_cold). The fit measures no junction, so the model holds no term for their conduction, which is a likely cause of what remains, though no run has separated it (ss_hot, also at 85 C, is within 0.011 dB). `model_compression_20` is still missed at ff_hot after three attempts (`doc/records.md`). It stays listed in `signoff/pending`.
 
 ## Icarus stopped on a task output into an array element
 

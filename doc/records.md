@@ -206,7 +206,7 @@ The model's dead zone was replaced by the charge-sheet law of `doc/design_notes.
 | 2 | as 1, body factor read with the channel 0.2 V below the bodies (n = 1.15 at tt); on arms by their chord conductance | 23:15 (tt, ff_hot), 23:32 | -0.068 | -0.020 | -0.023 | -0.123 |
 | 3 | as 1, on arms by their chord conductance | 23:32 | -0.056 | -0.011 | -0.021 | -0.118 |
 
-The figures are `compression_20_delta_db` in dB, against transistor compressions of 0.108, 0.105, 0.063 and 0.192 dB at 20 dBm. Attempt 3 is built. Its miss at ff_hot was traced with the `compression` deck driven at 20 dBm (a copy of the bench, run at tt, ff_hot and ss_cold from about 23:16 UTC, not a recorded bench): the off devices' bodies stand up to 0.62, 0.55 and 0.64 V forward of their lower terminal, and at 85 C those junctions conduct, which the fit does not measure. The on `tx_series` channel was traced with a DC sweep of the core alone at each corner (by hand at 23:10 to 23:12 UTC, its near end raised to 0.5 V with the gate at `vdd` above the mean of its ends): its resistance at the fundamental is 8 to 10% above its small-signal value at the 0.2 to 0.25 V that it carries at 20 dBm, which is why attempts 2 and 3 fit the chord conductance. The row stays listed in `signoff/pending` with the figures of the run below.
+The figures are `compression_20_delta_db` in dB, against transistor compressions of 0.108, 0.105, 0.063 and 0.192 dB at 20 dBm. Attempt 3 is built. Its miss at ff_hot was traced with the `compression` deck driven at 20 dBm (a copy of the bench, run at tt, ff_hot and ss_cold from about 23:16 UTC, not a recorded bench): the off devices' bodies stand up to 0.62, 0.55 and 0.64 V forward of their lower terminal at tt, ff_hot and ss_cold, where their junctions conduct, which the fit does not measure. That is a likely cause, not a separated one: ss_hot, at the same 85 C as ff_hot, is met within 0.011 dB. The on `tx_series` channel was traced with a DC sweep of the core alone at each corner (by hand at 23:10 to 23:12 UTC, its near end raised to 0.5 V with the gate at `vdd` above the mean of its ends): its resistance at the fundamental is 8 to 10% above its small-signal value at the 0.2 to 0.25 V that it carries at 20 dBm, which is why attempts 2 and 3 fit the chord conductance. The row stays listed in `signoff/pending` with the figures of the run below.
 
 ### The model against the transistor sweep
 
