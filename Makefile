@@ -164,7 +164,7 @@ $(EXTRACTED)/switch_core_junctions.spice: $(EXTRACTED)/switch_core.spice build/l
 # hard macro that places them, with its LEF abstract
 layout: build/layout/switch_core.gds build/layout/ctrl_driver.gds build/layout/switch_macro.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@ build/layout/$*.report build/layout/$*.lef
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \

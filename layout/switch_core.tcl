@@ -22,15 +22,7 @@ set lift 0.8
 set row 0.83
 set cuts {}
 
-proc um {v} {
-    return [format %.3fum $v]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # contacts are painted last, so that no later metal paints over them
 proc cut {layer x0 y0 x1 y1} {

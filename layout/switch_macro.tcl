@@ -29,15 +29,7 @@ set wire 0.3
 set vdd_width 1.5
 set pin_depth 2.0
 
-proc um {v} {
-    return [format %.3fum $v]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # contacts are painted last, so that no later metal paints over them
 set cuts {}
