@@ -20,6 +20,10 @@ The model bench read `model_tx_il` 0.0025, 0.0011, 0.0006 and 0.0067 dB and `mod
 
 `make typical JOBS=4` (`/usr/bin/time -v`), started 00:48 UTC on 2026-12-24 with the sources of commit 0d4aae5 on an otherwise idle machine, ended with exit status 0 after 9 min 47 s of wall time, with 351% of a core on average (34 CPU-minutes). Its one table, `build/typical/results.md`, met every row at tt, with `model_compression_20` at -0.055 dB.
 
+### CI run of commit 478377a
+
+`.ci/run` on a clean clone of commit 478377a (the records above and the pending reason of `model_compression_20` reworded), with `../shared` beside it, an empty `HOME` and `CI=true`, started 01:29 UTC on 2026-12-24 with nothing else running, ended with exit status 0 in 1392 s (23 min 12 s): 400 tests passed in 243 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN with the same two listed items as the run of d978254, and the other three configurations ended SIGNOFF PASS.
+
 ### CI run of commit d978254
 
 `.ci/run` on a clean clone of commit d978254, with `../shared` beside it, an empty `HOME` and `CI=true`, started 01:03 UTC on 2026-12-24 on 8 cores with nothing else running, and ended with exit status 0 in 1403 s (23 min 23 s, 89 CPU-minutes). It installed the apt packages and the Python environment, built the sequencer, the three layouts and the core's netlists from source, and passed 400 tests in 221 s. `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 558 s, 26 of 27 items, the open one the listed row `model_compression_20` at ff_hot; `faults` 577 s, 4 of 5 caught, the fifth the listed miss `tx_shunt_body_to_vss`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. CI then printed `signoff/pending` with its four rows.
