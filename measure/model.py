@@ -435,7 +435,7 @@ def fit(folder, vdd):
         raise MeasureError(f"the model misses state {worst} by {errors[worst]:.4g} in s, over {S_BOUND}")
 
     levels = vdd * np.arange(LEVELS) / (LEVELS - 1)
-    tables, factors = {}, {}
+    factors = {}
     for index, arm in enumerate(ARMS):
         conductance = []
         for level in range(LEVELS):
@@ -443,7 +443,6 @@ def fit(folder, vdd):
             conductance.append(arm_conductance(arm, to_y(s)))
         table, vth = fit_conduction(arm, levels, conductance)
         parameters[f"vth_{arm}"] = vth
-        tables[arm] = table
         if arm in SERIES:
             lifted = []
             for level in range(LEVELS):
@@ -488,7 +487,6 @@ def parameter_file(parameters, straps, vdd):
     for index, arm in enumerate(ARMS):
         lines += [f"ron_{index} {parameters['ron_' + arm]:.9g}",
                   f"coff_{index} {parameters.get('coff_' + arm, 0.0):.9g}",
-                  f"vth_{index} {parameters['vth_' + arm]:.9g}",
                   f"share_{index} {parameters['share_' + arm]:.9g}",
                   f"body_n_{index} {parameters['body_n_' + arm]:.9g}",
                   f"tau_ns_{index} {parameters['tau_ns_' + arm]:.9g}"]

@@ -104,7 +104,6 @@ module gleam_antenna_core (
   real g_rx = 0.0002067, c_rx = 1.923e-13;
   real ron [0:3] = '{3.791, 7.583, 5.688, 3.791};
   real coff [0:3] = '{1.26e-13, 0, 8.757e-14, 0};
-  real vth [0:3] = '{0.7197, 0.7197, 0.7198, 0.7197};
   real share [0:3] = '{1, 0.3426, 0.3429, 1};
   real body_n [0:3] = '{1.239, 1.239, 1.239, 1.239};
   real tau_ns [0:3] = '{8.229, 8.545, 8.795, 8.238};
@@ -455,7 +454,6 @@ module gleam_antenna_core (
     for (int arm = 0; arm < 4; arm++) begin
       take($sformatf("ron_%0d", arm), ron[arm]);
       take($sformatf("coff_%0d", arm), coff[arm]);
-      take($sformatf("vth_%0d", arm), vth[arm]);
       take($sformatf("share_%0d", arm), share[arm]);
       take($sformatf("body_n_%0d", arm), body_n[arm]);
       take($sformatf("tau_ns_%0d", arm), tau_ns[arm]);

@@ -163,7 +163,6 @@ def simple_parameters(**changes):
     parameters = dict(NETWORK, g_ant=1e-12, c_ant=0, g_tx=1e-12, c_tx=0, g_rx=1e-12, c_rx=0,
                       coff_txser=0, coff_rxser=0, ron_txser=4.0, ron_rxser=10.0, ron_txsh=7.0, ron_rxsh=3.0)
     for arm in model.ARMS:
-        parameters[f"vth_{arm}"] = 0.7
         # rx_series takes a hundredth of its swing, so it never reaches its top level here
         parameters[f"share_{arm}"] = {"txsh": 0.35, "rxser": 0.01}.get(arm, 1.0)
         parameters[f"body_n_{arm}"] = 1.2
