@@ -206,7 +206,8 @@ def compression_deck(header, netlist, vdd):
 
 # simulation results
 
-def read_table(path, columns):
+def read_columns(path, columns):
+    """a table of numbers under a header of one name a column"""
     if not os.path.isfile(path):
         raise MeasureError(f"{path} does not exist")
     try:
@@ -215,23 +216,17 @@ def read_table(path, columns):
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"cannot read {path}: {one_line(error)}")
-    if data.shape[1] != 1 + 2 * columns or len(head) != data.shape[1]:
-        raise MeasureError(f"{path} has {data.shape[1]} columns, expected {1 + 2 * columns}")
+    if data.shape[1] != columns or len(head) != data.shape[1]:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected {columns}")
     if len(data) == 0 or not np.isfinite(data).all():
         raise MeasureError(f"{path} holds no data or a value that is not finite")
-    return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
-
-
-def read_columns(path, columns):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"cannot read {path}: {one_line(error)}")
-    if data.shape[1] != columns or len(data) == 0 or not np.isfinite(data).all():
-        raise MeasureError(f"{path} does not hold {columns} finite columns")
     return data
+
+
+def read_table(path, columns):
+    """frequency or time, then columns complex values as real and imaginary pairs"""
+    data = read_columns(path, 1 + 2 * columns)
+    return data[:, 0], data[:, 1::2] + 1j * data[:, 2::2]
 
 
 def read_s(path):

@@ -296,3 +296,19 @@ def test_drain_sweep_must_be_whole_and_falling():
         model.fit_drain("txser", levels, levels / 4.0 * (1 + 0.3 * levels ** 2))
     with pytest.raises(MeasureError, match="no current"):
         model.fit_drain("txser", levels, np.zeros(model.DRAIN))
+
+
+def test_drain_file_must_be_two_named_columns(tmp_path):
+    good = tmp_path / "drain.dat"
+    good.write_text(" v-sweep i(vant)\n0 0\n0.05 -0.0125\n")
+    assert model.read_columns(good, 2)[1, 1] == pytest.approx(-0.0125)
+    with pytest.raises(MeasureError, match="does not exist"):
+        model.read_columns(tmp_path / "none.dat", 2)
+    headless = tmp_path / "headless.dat"
+    headless.write_text(" v-sweep\n0 0\n0.05 -0.0125\n")
+    with pytest.raises(MeasureError, match="columns"):
+        model.read_columns(headless, 2)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" v-sweep i(vant)\n0 0\n0.05 nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        model.read_columns(garbled, 2)
