@@ -23,14 +23,14 @@ RECEIVE_DB = -0.718
 TRANSMIT, RECEIVE, ISOLATE = "1001", "0110", "0101"
 
 
-def simulate(tmp_path, bench, *plusargs):
+def simulate(tmp_path, bench, *plusargs, top="inputs_tb"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
-    source = tmp_path / "inputs_tb.sv"
+    source = tmp_path / f"{top}.sv"
     source.write_text(bench)
-    image = tmp_path / "inputs_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "inputs_tb", "-o", str(image),
+    image = tmp_path / f"{top}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image),
                                str(source), *map(str, SOURCES)], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=tmp_path)

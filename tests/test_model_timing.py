@@ -1,19 +1,8 @@
-import math
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SOURCES = (ROOT / "model" / "gleam_antenna.sv", ROOT / "rtl" / "seq.sv")
+from test_model_inputs import ISOLATE, RECEIVE, RECEIVE_DB, TRANSMIT, TRANSMIT_DB, db, simulate as run_bench
 
 PERIOD = 31.25
-TRANSMIT, RECEIVE, ISOLATE = "1001", "0110", "0101"
-
-# settled gains of the typical fit at 1.8 V
-TRANSMIT_DB = -0.503
-RECEIVE_DB = -0.718
 
 # rising edges from a tx_en change to its make: two in the synchroniser, the break, and the dwell of two
 LATENCY = 5
@@ -61,22 +50,13 @@ def rising(edge):
 
 
 def simulate(tmp_path, mode, schedule, end):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} not found")
     lines, now = [], 0.0
     for time, statement in sorted(schedule):
         lines.append(f"    #{time - now:.3f} {statement};")
         now = time
     bench = BENCH.format(mode=mode, tx=0.1 if mode else 0.0, ant=0.0 if mode else 0.1,
                          schedule="\n".join(lines) or "    ;", end=end)
-    source = tmp_path / "timing_tb.sv"
-    source.write_text(bench)
-    image = tmp_path / "timing_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "timing_tb", "-o", str(image),
-                               str(source), *map(str, SOURCES)], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path)
+    result = run_bench(tmp_path, bench, top="timing_tb")
     assert result.returncode == 0, result.stdout + result.stderr
 
     edges, samples = {}, []
@@ -89,10 +69,6 @@ def simulate(tmp_path, mode, schedule, end):
             samples.append((float(time), clock, pin, enables, float(ant_out), float(rx)))
     assert edges and samples, result.stdout
     return edges, samples
-
-
-def db(amplitude):
-    return 20 * math.log10(amplitude / 0.1)
 
 
 def gain(mode, ant_out, rx):
