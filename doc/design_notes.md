@@ -129,9 +129,9 @@ In silicon the well's capacitance reaches the substrate taps through the substra
 Each gate follows its driver with a first-order time constant, and the conduction a of an arm, from 0 (off) to 1 (on), follows the gate voltage through a table of 19 levels. Under a swing the channel is taken at the fundamental over the RF cycle, by the midpoint rule at 16 points of a quarter cycle:
 
 - An arm driven off follows the charge-sheet integral of its table. The gate and the floating body of a device sit at the mean of its drain and source, so a point of its channel at v from that mean conducts as the table at the gate level minus n v, where n is the body factor. A device that takes the share s of the arm's swing x carries (A(g + n s x / 2) - A(g - n s x / 2)) / (n s Ron), where A is the table integrated over gate voltage and g the gate level.
-- An arm driven on follows its chord conductance, the current over the level across it, measured with the gate at `vdd` above the mean of the two ends. Its channel resistance rises with the swing through velocity saturation, which the gate table cannot hold (10% at 0.23 V across `tx_series`, the swing at 20 dBm).
+- An arm driven on follows its chord conductance, the current over the level across it, measured with the gate at `vdd` above the mean of the two ends. Its channel resistance rises with the swing through velocity saturation, which the gate table cannot hold (about 10% at 0.23 V across `tx_series`, the swing at 20 dBm, from a DC sweep of the extracted core by hand at 23:10 UTC on 2026-12-23, `doc/records.md`).
 
-At a small swing both give a/Ron. Each arm's conductance is solved against the swing that it leaves, by plain steps and then regula falsi with the other arms held, and the arms are swept until none moves by more than a part in 1e6. While every arm stays within 0.2% of a/Ron the network is solved once, which keeps the sequencer's bench as quick as it was. The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved. At time 0 the gates start at the levels that their enables hold, as from an operating point, and afterwards they follow `vdd` whenever it is a number.
+At a small swing both give a/Ron. Each arm's conductance is solved against the swing that it leaves, by plain steps and then regula falsi with the other arms held, and the arms are swept until none moves by more than a part in 1e6. While every arm stays within 0.2% of a/Ron the network is solved once, which keeps the sequencer's bench near its old length (`doc/failures.md`). The model steps every 0.25 ns and solves the network again only when a gate or a drive has moved. At time 0 the gates start at the levels that their enables hold, as from an operating point, and afterwards they follow `vdd` whenever it is a number.
 
 The outputs are not a number while an enable is unknown or `vdd` lies outside 1.62 to 1.98 V, which also catches an unconnected `vdd` (0 V in Icarus). The model prints one message each time `vdd` leaves the range and one warning when `vdd` differs from the loaded `vdd_fit` by more than 1 mV, because the conduction tables are read at the gate level over `vdd_fit`. The parameter file is checked against a list of the expected names, each with a flag that it has been given. A name given twice, a name not on the list and a name never given each stop the run with that name, so a name with a suffix (`conduction_18x`) is refused rather than read as its stem.
 

@@ -20,9 +20,13 @@ The model bench read `model_tx_il` 0.0025, 0.0011, 0.0006 and 0.0067 dB and `mod
 
 `make typical JOBS=4` (`/usr/bin/time -v`), started 00:48 UTC on 2026-12-24 with the sources of commit 0d4aae5 on an otherwise idle machine, ended with exit status 0 after 9 min 47 s of wall time, with 351% of a core on average (34 CPU-minutes). Its one table, `build/typical/results.md`, met every row at tt, with `model_compression_20` at -0.055 dB.
 
+### CI run of commit 4f99e00
+
+`.ci/run` on a clean clone of commit 4f99e00 (the model's unused threshold dropped from its parameter file, the fit's readers and the model's test runners shared, with the model bench's figures at tt identical before and after), with `../shared` beside it, an empty `HOME` and `CI=true`, started 02:46 UTC on 2026-12-24 with nothing else running, ended with exit status 0 in 1332 s (22 min 12 s): 401 tests passed in 203 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 476 s, 26 of 27 items, `faults` 616 s, 4 of 5 caught, the open items the two listed in `signoff/pending`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. This is the last CI run of these records.
+
 ### CI run of commit 6e31ffb
 
-`.ci/run` on a clean clone of commit 6e31ffb (the layout scripts' shared helpers, whose GDS, LEF and reports came out identical, and the record above), with `../shared` beside it, an empty `HOME` and `CI=true`, started 02:01 UTC on 2026-12-24 with nothing else running, ended with exit status 0 in 1228 s (20 min 28 s): 400 tests passed in 197 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 445 s, 26 of 27 items, `faults` 547 s, 4 of 5 caught, the open items the two listed in `signoff/pending`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS. This is the last CI run of these records.
+`.ci/run` on a clean clone of commit 6e31ffb (the layout scripts' shared helpers, whose GDS, LEF and reports came out identical, and the record above), with `../shared` beside it, an empty `HOME` and `CI=true`, started 02:01 UTC on 2026-12-24 with nothing else running, ended with exit status 0 in 1228 s (20 min 28 s): 400 tests passed in 197 s, `signoff/gleam_antenna.toml` ended SIGNOFF OPEN (`spec` 445 s, 26 of 27 items, `faults` 547 s, 4 of 5 caught, the open items the two listed in `signoff/pending`), and `signoff/ctrl_driver.toml`, `signoff/switch_core.toml` and `signoff/switch_macro.toml` ended SIGNOFF PASS.
 
 ### CI run of commit 478377a
 
